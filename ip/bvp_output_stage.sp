@@ -1,0 +1,77 @@
+.subckt bvp_output_stage PAD PGATE0 PGATE1 PGATE2 PGATE3 PGATE4 NGATE0 NGATE1 NGATE2 NGATE3 NGATE4 TXEN VDD VSS
+
+* PULL-DOWN LEGS
+* Every leg is built from 1.5 um fingers, so each code step is exactly one finger at every corner.
+xpd_top0 PAD VDD pd_mid0 VSS sky130_fd_pr__nfet_01v8 w=43.5 l=0.18 nf=29 ad=6.525 as=6.525 pd=53.7 ps=53.7 $ L of 0.18 because this device stands near 2 V in receive
+xpd_bot0 pd_mid0 NGATE0 VSS VSS sky130_fd_pr__nfet_01v8 w=43.5 l=0.15 nf=29 ad=6.525 as=6.525 pd=53.7 ps=53.7 $ 29 fingers put code 7 at 40 ohm for typical, 11 for slow and 3 for fast
+xpd_top1 PAD VDD pd_mid1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpd_bot1 pd_mid1 NGATE1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit is 0.78 mS at fast, under 1.75 mS
+xpd_top2 PAD VDD pd_mid2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xpd_bot2 pd_mid2 NGATE2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xpd_top3 PAD VDD pd_mid3 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xpd_bot3 pd_mid3 NGATE3 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xpd_top4 PAD VDD pd_mid4 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+xpd_bot4 pd_mid4 NGATE4 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+
+* PULL-UP LEGS
+* The upper devices sit in nw. At L of 0.15 they would leak 11 to 22 nA/um from a 3.63 V pad at fast and 85 C, so they are drawn at 0.18.
+xpu_low0 pu_mid0 PGATE0 VDD VDD sky130_fd_pr__pfet_01v8 w=175.5 l=0.15 nf=27 ad=26.39 as=26.39 pd=190.12 ps=190.12 $ 27 fingers put code 7 at 40 ohm for typical, 10 for slow and 4 for fast
+xpu_up0 PAD trk pu_mid0 nw sky130_fd_pr__pfet_01v8 w=175.5 l=0.18 nf=27 ad=26.39 as=26.39 pd=190.12 ps=190.12
+xpu_low1 pu_mid1 PGATE1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ unit is 0.82 mS at fast
+xpu_up1 PAD trk pu_mid1 nw sky130_fd_pr__pfet_01v8 w=6.5 l=0.18 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xpu_low2 pu_mid2 PGATE2 VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
+xpu_up2 PAD trk pu_mid2 nw sky130_fd_pr__pfet_01v8 w=13 l=0.18 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
+xpu_low3 pu_mid3 PGATE3 VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
+xpu_up3 PAD trk pu_mid3 nw sky130_fd_pr__pfet_01v8 w=26 l=0.18 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
+xpu_low4 pu_mid4 PGATE4 VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=0.15 nf=8 ad=7.54 as=9.425 pd=54.32 ps=67.9
+xpu_up4 PAD trk pu_mid4 nw sky130_fd_pr__pfet_01v8 w=52 l=0.18 nf=8 ad=7.54 as=9.425 pd=54.32 ps=67.9
+
+* GATE TRACKING
+xlift trk VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ L of 1 keeps its leak to a low pad near 5 nA/um at fast and 85 C
+xtrk_pull_top trk VDD trk_pull VSS sky130_fd_pr__nfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ about 20 ohm with the bottom device, holds trk under 0.1 V on a code 15 edge
+xtrk_pull_bot trk_pull trk_hold VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xreturn_pad trk PAD trk_return nw sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so it still holds trk at VDD with the pad 0.1 V below VDD at fast and 85 C
+xreturn_band trk sense trk_return nw sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds trk at VDD while the pad is within a threshold of VDD
+xreturn_rx trk_return TXEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* N-WELL BIAS
+xnw_vdd nw PAD VDD nw sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnw_pad nw VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ wide for the tie just above the band, long for its leak to a low pad
+xnw_trk nw trk VDD nw sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ sinks the impact ionization current of the upper devices on transmit edges
+* Ties nw to VDD while sense is low, which covers the pad from VDD - |Vtp| up to sense's trip.
+xnw_band nw sense VDD nw sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PAD-HIGH DETECTOR
+* In transmit the load holds detect at 0 up to a few hundred mV above VDD, so trk_hold stays high. With the pad stiff at 3.63 V,
+* detect wins and trk_hold releases trk to the lifter. Nothing from trk feeds back into the flag.
+xdetect detect VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips between VDD + 0.33 V and VDD + 0.74 V over the corners
+xdetect_top detect VDD detect_load VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdetect_bot detect_load TXEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of uA, clears detect within 3 ns of OE
+xblock detect VDD detect_low VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep detect_low clear VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts detect_low to VDD, so xclear_p carries no current in receive
+xclear_p clear detect_low VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear_n clear detect_low VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhold_pa trk_hold_b TXEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhold_pb trk_hold_b clear VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhold_na trk_hold_b TXEN hold_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhold_nb hold_stack clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhold_p trk_hold trk_hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 100 um of pull-down gate
+xhold_n trk_hold trk_hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* RECEIVE BAND SENSE
+* sense rises to the pad once it is a little above VDD and stays at 0 below, for xnw_band and xreturn_band.
+* The sink current is all that flows from a 3.63 V pad here (about 30 nA at fast and 85 C).
+xsense sense VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short and wide, so it trips below VDD + 0.3 V at slow and -40 C
+xsense_top sense VDD sense_load VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense_sink sense_load bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L of 16 rather than 20, because the kit's nfet model returns NaN at L of 20 with Vds of 0 at slow and -40 C.
+xbias_p bias VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 to 1.1 uA of reference over the corners
+xbias_n bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrors about 1/35 into xsense_sink
+
+* ESTIMATED WIRE LOADS
+cwire_trk trk VSS 30f $ trk runs the length of the pull-up row
+cwire_hold trk_hold VSS 10f
+cwire_detect detect VSS 3f
+cwire_sense sense VSS 3f
+
+.ends bvp_output_stage

@@ -1,0 +1,19 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+
+def write_raw(path, voltages, points=1):
+    """An ASCII raw file of one plot; each value is a number or a list of one number a point."""
+    names = list(voltages)
+    columns = [value if isinstance(value, list) else [value] * points for value in voltages.values()]
+    lines = ["Title: * test case", "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{columns[0][point]:.9e}")
+        lines += [f"\t{column[point]:.9e}" for column in columns[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")

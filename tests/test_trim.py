@@ -1,0 +1,68 @@
+import pytest
+
+import spicerun
+import trimsearch
+
+
+def table(base_ms=10.0, unit_ms=1.5):
+    return {code: 1e3 / (base_ms + unit_ms * code) for code in range(16)}
+
+
+def test_known_answer():
+    # 10 mS base and 3 mS units reach 25 mS (40 ohm) at code 5 exactly
+    assert trimsearch.pick(table(10.0, 3.0)) == 5
+
+
+def test_nearest_code_in_both_orders():
+    near_low = table(5.0, 4.0) | {4: 41.0, 5: 38.5}
+    near_high = table(5.0, 4.0) | {4: 41.5, 5: 39.0}
+    assert trimsearch.pick(near_low) == 4
+    assert trimsearch.pick(near_high) == 5
+
+
+def test_missing_code_fails():
+    resistances = table()
+    del resistances[7]
+    with pytest.raises(trimsearch.TrimError):
+        trimsearch.pick(resistances)
+
+
+def test_non_monotonic_table_fails():
+    with pytest.raises(trimsearch.TrimError):
+        trimsearch.pick(table() | {9: 80.0})
+
+
+def test_negative_resistance_fails():
+    with pytest.raises(trimsearch.TrimError):
+        trimsearch.pick(table() | {0: -5.0})
+
+
+def test_parse_reads_each_code():
+    log = "\n".join(f"pullup code {code} ohm {100.0 - code:.3f}" for code in range(16))
+    assert trimsearch.parse(log, "pullup")[15] == pytest.approx(85.0)
+    assert trimsearch.parse(log, "pulldown") == {}
+
+
+def test_parse_garbled_number_fails():
+    with pytest.raises(trimsearch.TrimError):
+        trimsearch.parse("pullup code 3 ohm nan-ish\n", "pullup")
+
+
+def test_header_supply_and_temperature_are_replaced(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include models.spice\n.option seed=1\n.temp -40\n.param vdd=1.62\n.param vext=2.97\n")
+    text = spicerun.header_at(header, vdd=1.8, temp=25)
+    assert ".temp 25\n" in text and ".param vdd=1.8\n" in text and "-40" not in text and "vext=2.97" in text
+
+
+def test_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.62\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.header_at(header, temp=25)
+
+
+def test_value_printed_twice_fails():
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.one("result_rise_ns = 1.0\nresult_rise_ns = 2.0\n", "result_rise_ns")
+    assert spicerun.one("result_rise_ns = 1.5e+00\n", "result_rise_ns") == 1.5
