@@ -49,6 +49,9 @@ cesd pad 0 1p
 * a small current into NW; the tie resistance is the change of NW over this current
 inwell 0 xdut.xoutput.nw dc {inject}
 
+* Gear integration, because trapezoidal steps of 0.2 us ring on the floating mid nodes of the pull-up legs
+.options method=gear
+
 .control
 set num_threads=1
 set filetype=ascii

@@ -49,6 +49,9 @@ vmodule_on module_ctl 0 pwl(0 1 20n 1 20.1n 0)
 smodule module_out far module_ctl 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0.1 ron=0.05 roff=1e12
 
+* Gear integration, because trapezoidal steps ring on nodes that only junctions load
+.options method=gear
+
 .control
 set num_threads=1
 set filetype=ascii

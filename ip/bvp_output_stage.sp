@@ -35,7 +35,7 @@ xreturn_band trk sense trk_return nw sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0
 xreturn_rx trk_return TXEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * N-WELL BIAS
-xnw_vdd nw PAD VDD nw sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnw_vdd nw PAD VDD nw sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so it still ties nw to VDD with the pad 0.1 V below VDD at fast and 85 C
 xnw_pad nw VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ wide for the tie just above the band, long for its leak to a low pad
 xnw_trk nw trk VDD nw sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ sinks the impact ionization current of the upper devices on transmit edges
 * Ties nw to VDD while sense is low, which covers the pad from VDD - |Vtp| up to sense's trip.
@@ -45,8 +45,8 @@ xnw_band nw sense VDD nw sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 
 * In transmit the load holds detect at 0 up to a few hundred mV above VDD, so trk_hold stays high. With the pad stiff at 3.63 V,
 * detect wins and trk_hold releases trk to the lifter. Nothing from trk feeds back into the flag.
 xdetect detect VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips between VDD + 0.33 V and VDD + 0.74 V over the corners
-xdetect_top detect VDD detect_load VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdetect_bot detect_load TXEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of uA, clears detect within 3 ns of OE
+xdetect_top detect VDD detect_load VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the load to tens of uA, which clears detect within 3 ns of OE
+xdetect_bot detect_load TXEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, so its gate charge does not kick detect_load above the pad when TXEN rises
 xblock detect VDD detect_low VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkeep detect_low clear VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts detect_low to VDD, so xclear_p carries no current in receive
 xclear_p clear detect_low VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -72,6 +72,7 @@ xbias_n bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58
 cwire_trk trk VSS 30f $ trk runs the length of the pull-up row
 cwire_hold trk_hold VSS 10f
 cwire_detect detect VSS 3f
+cwire_detect_load detect_load VSS 2f
 cwire_sense sense VSS 3f
 
 .ends bvp_output_stage

@@ -19,4 +19,10 @@ xkeep3 KEEP2 TRIGGER VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=
 xoutp DIN TRIGGER VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutn DIN TRIGGER VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
+* ESTIMATED WIRE LOADS
+cwire_trigger TRIGGER VSS 4f
+cwire_rxi RXI VSS 3f
+cwire_keep1 KEEP1 VSS 3f
+cwire_keep2 KEEP2 VSS 3f
+
 .ends bvp_receiver

@@ -98,3 +98,16 @@ def test_sweep_that_never_returns_fails(tmp_path):
     fill(tmp_path, special={"receive": {"v(pad_src)": [0.0, 1.0, 1.8, 2.2, 3.63, 3.63, 3.63, 3.63, 3.63]}})
     with pytest.raises(nwell.NwellError, match="ramp"):
         judge(tmp_path)
+
+
+def test_transmit_band_tie_is_reported_apart(tmp_path):
+    fill(tmp_path, shift=1e-3)
+    for mode in ("transmit_high", "transmit_low"):
+        well = [max(1.8, pad) for pad in SOURCE]
+        probed = [value + (0.2 if pad > 2.0 else 1e-3) for value, pad in zip(well, SOURCE)]
+        write_raw(tmp_path / nwell.case_name(mode, nwell.PROBE_NAME),
+                  {"v(pad_src)": SOURCE, "v(pad)": SOURCE, "v(vdd)": [1.8] * len(SOURCE), "v(nw)": probed,
+                   "v(xdut.mid)": [0.2] * len(SOURCE), "i(vsense)": [0.0] * len(SOURCE)}, len(SOURCE))
+    figures = judge(tmp_path)
+    assert figures["nw_tie_mohm"][0] == pytest.approx(0.1, rel=1e-3)
+    assert figures["band_nw_tie_mohm"][0] == pytest.approx(20, rel=1e-3)

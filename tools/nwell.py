@@ -45,7 +45,7 @@ def sweeps(vectors, source):
 def judge(folder, devices, vdd, pad="pad", well="xdut.xoutput.nw", sense="i(vsense)", source="v(pad_src)"):
     """Figures over every mode and direction; transmit above VDD + 0.2 V is the unprotected band."""
     figures = {name: (-np.inf, "") for name in ("nw_tie_mohm", "forward_bias_max_v", "pad_current_max_na", "gate_voltage_max_v",
-                                                 "band_gate_voltage_v", "band_forward_bias_v")}
+                                                 "band_nw_tie_mohm", "band_gate_voltage_v", "band_forward_bias_v")}
 
     def keep(name, value, where):
         if value > figures[name][0]:
@@ -67,10 +67,12 @@ def judge(folder, devices, vdd, pad="pad", well="xdut.xoutput.nw", sense="i(vsen
                                      f"with the source at {vectors[source][points][index]:.3f} V")
             if np.max(np.abs(rawfile.node(probe, pad)[points] - pad_v)) > PAD_TOLERANCE_V:
                 raise NwellError(f"{mode} {direction}: the probed sweep is not at the same pad levels")
-            tie = np.abs(rawfile.node(probe, well)[points] - well_v) / PROBE_A
-            index = int(np.argmax(tie))
-            keep("nw_tie_mohm", tie[index] / 1e6, f"{mode} {direction}, pad {pad_v[index]:.2f} V")
             band = np.zeros(len(points), bool) if mode == "receive" else pad_v > vdd + BAND_START_V
+            tie = np.abs(rawfile.node(probe, well)[points] - well_v) / PROBE_A
+            for name, mask in (("nw_tie_mohm", ~band), ("band_nw_tie_mohm", band)):
+                if mask.any():
+                    index = int(np.argmax(np.where(mask, tie, -np.inf)))
+                    keep(name, tie[index] / 1e6, f"{mode} {direction}, pad {pad_v[index]:.2f} V")
             forward = pad_v - well_v
             for name, mask in (("forward_bias_max_v", ~band), ("band_forward_bias_v", band)):
                 if mask.any():
