@@ -92,7 +92,8 @@ plan added case R2.1. No requirement was eased for any of them.
        load takes about 30 ns to clear them, so the first edge is late and
        the upper PMOS sees about 2.3 V.
      - serious
-     - See the output stage notes for the detector load and the stated
-       enable time.
+     - The detector load is sized to tens of uA, so the flag and TRK
+       clear within about 3 ns of OE. The enable time is stated as 10 ns
+       from OE to the first DOUT edge.
      - recovery bench, project rows first_rise_after_receive,
        first_fall_after_receive and recovery_gate_stress

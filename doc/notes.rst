@@ -4,6 +4,36 @@ Design notes
 Each entry is a failure met while the first cut was built, with its cause
 and the fix that was taken.
 
+Output stage
+------------
+
+- The upper pull-up PMOS leaked 11 to 22 nA/um from a 3.63 V pad at fast
+  and 85 C when drawn at L = 0.15 um, through drain-induced barrier
+  lowering. It is drawn at L = 0.18 um, which cuts the leak to under
+  0.1 nA/um.
+- Off lvt devices with about 2 V across them leaked 421 nA/um at
+  L = 0.35 um at fast and 85 C. Every lvt device that can face a low pad
+  is now 1 um long.
+- The kit's nfet model returns NaN at L = 20 um with Vds of 0 at slow and
+  -40 C, so the operating point failed. Long NMOS devices stop at 16 um.
+- The first band-sense mirror was 1:2 instead of about 1:35 and drew
+  495 nA from a 3.63 V pad. The mirror was resized.
+- TRK rose 0.24 to 0.28 V on transmit edges with a 24 um pull-down,
+  because the upper pull-up gates couple about 0.4 pF of channel into TRK.
+  A 100 um pull-down (about 20 ohm) holds it under 0.1 V.
+- NW sat 0.35 V above VDD during transmit edges, driven by impact
+  ionization current from the upper PMOS. The TRK-gated device from VDD to
+  NW is now 40 um wide.
+- The detector tripped as high as VDD + 1.07 V at slow and -40 C with a
+  1/0.5 lvt device. A 2/0.35 device trips between VDD + 0.33 V and
+  VDD + 0.74 V over the corners.
+- At fast and 85 C, TRK had no tie with the pad just below VDD. The
+  PAD-gated return device and the VDD-to-NW device are now lvt.
+- The detector load's TXEN-gated device was 2 um long, and when TXEN rose
+  its gate charge lifted the small node above it to 5.2 V at fast and
+  85 C, 3.2 V across the device above. The long device now sits on top,
+  gated at VDD, and the TXEN-gated one is 0.5 um long.
+
 Pre-driver
 ----------
 
@@ -33,6 +63,12 @@ Receiver
 - The falling trip moved 6 mV between ramps of 0.1 V/us and 10 mV/us,
   because regeneration at that trip is slow. The benches ramp at 25 mV/us,
   where a ramp four times slower moves the trips by about 2 mV.
+- The first keeper, 0.42/4 um, let 2.7 uA at typical and 4.1 uA at fast
+  and 85 C flow out of a pad that sits between the falling trip and the
+  blocker's pass level. Three 8 um devices in series keep that current
+  under 760 nA. Their two inner nodes carry an estimated 3 fF of wire,
+  because without any capacitance ngspice drove them to -17 V when the
+  trigger switched.
 - At fast and hot the trigger's switch device leaked 0.7 uA with the pad
   high at L = 0.35 um, and minimum-length output devices leaked 52 nA with
   the pad low. The switch is now 0.7 um long and the output inverter
@@ -46,6 +82,14 @@ Benches
   first and measures on the new plot.
 - ngspice writes a blank line after every point of an ASCII raw file. The
   raw reader skips blank lines inside the values.
+- The nwell bench first swept the pad with a DC analysis. At the
+  detector's trip the sweep failed to converge and wrote points with the
+  pad near 0 V while its source stood at 2.34 V. The sweep is now a slow
+  transient ramp (20 mV/us up and down), and the post step fails on any
+  point where the pad is off its source.
+- Trapezoidal integration with 0.2 us steps rang on the floating mid
+  nodes of the pull-up legs in that ramp, which read as 3.35 V across a
+  gate. The nwell and recovery benches use Gear integration.
 - In transmit the nwell sweep first drove the pad through 50 ohm, so the
   pad settled at a level set by the driver and the two probe sweeps did not
   line up. The DC sweeps now hold the pad stiffly, and only the receive
