@@ -93,7 +93,7 @@ plan added case R2.1. No requirement was eased for any of them.
        the upper PMOS sees about 2.3 V.
      - serious
      - The detector load is sized to tens of uA, so the flag and TRK
-       clear within about 3 ns of OE. The enable time is stated as 10 ns
-       from OE to the first DOUT edge.
+       clear well inside an enable time of 10 ns from OE to the first DOUT
+       edge, which the datasheet will state.
      - recovery bench, project rows first_rise_after_receive,
        first_fall_after_receive and recovery_gate_stress

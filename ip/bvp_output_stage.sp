@@ -45,7 +45,7 @@ xnw_band nw sense VDD nw sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 
 * In transmit the load holds detect at 0 up to a few hundred mV above VDD, so trk_hold stays high. With the pad stiff at 3.63 V,
 * detect wins and trk_hold releases trk to the lifter. Nothing from trk feeds back into the flag.
 xdetect detect VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips between VDD + 0.33 V and VDD + 0.74 V over the corners
-xdetect_top detect VDD detect_load VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the load to tens of uA, which clears detect within 3 ns of OE
+xdetect_top detect VDD detect_load VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the load to tens of uA, which clears detect inside the 10 ns enable time
 xdetect_bot detect_load TXEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, so its gate charge does not kick detect_load above the pad when TXEN rises
 xblock detect VDD detect_low VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkeep detect_low clear VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts detect_low to VDD, so xclear_p carries no current in receive
