@@ -1,4 +1,3 @@
-* bvp_predriver
 .subckt bvp_predriver DOUT OE PU_CODE0 PU_CODE1 PU_CODE2 PU_CODE3 PD_CODE0 PD_CODE1 PD_CODE2 PD_CODE3 PGATE0 PGATE1 PGATE2 PGATE3 PGATE4 NGATE0 NGATE1 NGATE2 NGATE3 NGATE4 TXEN VDD VSS
 
 * ENABLE

@@ -40,7 +40,7 @@ The top subcircuit is `badvoltpad PAD DOUT OE PU_CODE0 PU_CODE1 PU_CODE2 PU_CODE
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/badvoltpad.toml` on commit 626a765, at the three locked corners (tt 1.8 V 25 C, ss 1.62 V -40 C, ff 1.98 V 85 C) and, where a row asks, at both supply ends and in a 50-sample fixed-seed mismatch run. Every figure is from the schematic netlists (transistors). The output stage is not drawn yet, so no figure is extracted, although the specification asks for extracted delay and leakage. That run had no pending list yet and ended SIGNOFF FAIL on the five rows that now stand in signoff/pending.
+All figures below come from one run, `signoff run signoff/badvoltpad.toml` on commit 626a765, at the three locked corners (tt 1.8 V 25 C, ss 1.62 V -40 C, ff 1.98 V 85 C) and, where a row asks, at both supply ends and in a 50-sample fixed-seed mismatch run. Every figure is from the schematic netlists (transistors). The output stage is not drawn yet, so no figure is extracted, although the specification asks for extracted delay and leakage. That run had no pending list yet and ended SIGNOFF FAIL on the five rows that now stand in signoff/pending. A run of .ci/run on a fresh clone of commit 30252ad, whose circuits are the same, gave the same figures, took 7.5 minutes on 8 cores and ended SIGNOFF OPEN.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
