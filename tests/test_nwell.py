@@ -83,7 +83,7 @@ def test_missing_sweep_fails(tmp_path):
 
 def test_garbled_sweep_fails(tmp_path):
     fill(tmp_path)
-    shutil.copy(CASES / "garbled.raw", tmp_path / nwell.case_name("receive", "0"))
+    shutil.copy(CASES / "garbled_listing.txt", tmp_path / nwell.case_name("receive", "0"))
     with pytest.raises(rawfile.RawError):
         judge(tmp_path)
 

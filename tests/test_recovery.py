@@ -31,6 +31,6 @@ def test_worst_point_in_both_orders(tmp_path, capsys):
 
 def test_missing_and_garbled_fail(tmp_path, capsys):
     assert recovery.main([NETLIST, "--dir", str(tmp_path)]) == 1
-    shutil.copy(CASES / "garbled.raw", tmp_path / "recovery.raw")
+    shutil.copy(CASES / "garbled_listing.txt", tmp_path / "recovery.raw")
     assert recovery.main([NETLIST, "--dir", str(tmp_path)]) == 1
     assert "recovery:" in capsys.readouterr().err

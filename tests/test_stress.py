@@ -73,7 +73,7 @@ def test_missing_case_fails(tmp_path):
 
 def test_garbled_listing_fails(tmp_path):
     fill(tmp_path)
-    shutil.copy(CASES / "garbled.raw", tmp_path / stress.case_name("receive", 15, "trk0"))
+    shutil.copy(CASES / "garbled_listing.txt", tmp_path / stress.case_name("receive", 15, "trk0"))
     with pytest.raises(rawfile.RawError):
         stress.judge(tmp_path, devices(), "pad", 3.63)
 
