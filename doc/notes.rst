@@ -2,7 +2,12 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with its cause
-and the fix that was taken.
+and the fix that was taken. The figures come from ``signoff sim`` runs of
+the block benches (output_stage_block, predriver_block, receiver_block) and
+of the macro benches (nwell, recovery, function) at the corner named in the
+entry, made while the first cut was built on the way to commit 626a765.
+Those runs are not kept, and the figures were not rerun after the fixes
+except where an entry gives the figure after the fix.
 
 Output stage
 ------------
