@@ -1,7 +1,7 @@
 import shutil
 from pathlib import Path
 
-import recovery
+import gatepeak
 from conftest import write_raw
 
 CASES = Path(__file__).parent / "cases"
@@ -13,24 +13,40 @@ def levels(vdd):
             "v(xdut.mid)": [0.2, 0.2, 0.2]}
 
 
+def run(folder, raw="recovery.raw", figure="recovery_gate_voltage_max_v"):
+    return gatepeak.main([NETLIST, "--dir", str(folder), "--raw", raw, "--figure", figure])
+
+
 def test_known_answer_and_time(tmp_path, capsys):
     write_raw(tmp_path / "recovery.raw", levels([1.8, 1.8, 1.8]), 3)
-    assert recovery.main([NETLIST, "--dir", str(tmp_path)]) == 0
+    assert run(tmp_path) == 0
     out = capsys.readouterr().out
     # xup: gate at VDD, source at the well, 3.3 - 1.8 = 1.5 V; xdown: 1.8 - 0.2 V at the mid node, 1.6 V
     assert "recovery_gate_voltage_max_v = 1.8000" in out
 
 
+def test_figure_and_file_names(tmp_path, capsys):
+    write_raw(tmp_path / "release.raw", levels([1.8, 1.8, 1.8]), 3)
+    assert run(tmp_path, "release.raw", "release_gate_voltage_max_v") == 0
+    assert "release_gate_voltage_max_v = 1.8000" in capsys.readouterr().out
+
+
 def test_worst_point_in_both_orders(tmp_path, capsys):
     for vdd, when in (([1.0, 1.8, 1.9], "2.00 ns"), ([1.9, 1.8, 1.0], "0.00 ns")):
         write_raw(tmp_path / "recovery.raw", levels(vdd) | {"v(pad)": [0.0] * 3, "v(nw)": [1.8] * 3}, 3)
-        assert recovery.main([NETLIST, "--dir", str(tmp_path)]) == 0
+        assert run(tmp_path) == 0
         out = capsys.readouterr().out
         assert when in out
 
 
 def test_missing_and_garbled_fail(tmp_path, capsys):
-    assert recovery.main([NETLIST, "--dir", str(tmp_path)]) == 1
+    assert run(tmp_path) == 1
     shutil.copy(CASES / "garbled_listing.txt", tmp_path / "recovery.raw")
-    assert recovery.main([NETLIST, "--dir", str(tmp_path)]) == 1
-    assert "recovery:" in capsys.readouterr().err
+    assert run(tmp_path) == 1
+    assert "gatepeak:" in capsys.readouterr().err
+
+
+def test_missing_time_fails(tmp_path, capsys):
+    write_raw(tmp_path / "recovery.raw", {"v(pad)": 1.0, "v(nw)": 1.8, "v(vdd)": 1.8, "v(xdut.mid)": 0.2})
+    assert run(tmp_path) == 1
+    assert "no time vector" in capsys.readouterr().err
