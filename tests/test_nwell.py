@@ -56,13 +56,53 @@ def test_forward_bias_sign(tmp_path):
     assert judge(tmp_path)["forward_bias_max_v"][0] == pytest.approx(-0.27, abs=1e-6)
 
 
-def test_band_is_left_out_of_the_gate_row(tmp_path):
+def test_gate_row_counts_transmit_up_to_the_oxide_limit(tmp_path):
     fill(tmp_path)
     figures = judge(tmp_path)
-    # xdown's gate is at VDD and its drain at the pad, 1.83 V apart at 3.63 V: counted in receive, band in transmit
+    # xdown's gate is at VDD and its drain at the pad, 1.83 V apart at 3.63 V; nothing passes 2.05 V, so no band
     assert figures["gate_voltage_max_v"][0] == pytest.approx(1.83, abs=1e-6)
-    assert "receive" in figures["gate_voltage_max_v"][1]
-    assert figures["band_gate_voltage_v"][0] == pytest.approx(1.83, abs=1e-6)
+    assert figures["contention_band_top_v"][0] == pytest.approx(2.05, abs=1e-9)
+    assert figures["contention_band_top_over_vdd_v"][0] == pytest.approx(0.25, abs=1e-9)
+    assert figures["band_gate_voltage_v"][0] == -np.inf
+
+
+def mid_at(index, volts):
+    levels = [0.2] * len(SOURCE)
+    levels[index] = volts
+    return {"v(xdut.mid)": levels}
+
+
+def test_contention_band_known_answer(tmp_path):
+    # xlow's gate sits at VSS, so its gate-drain voltage is the mid node: 2.3 V with the pad at 2.2 V
+    fill(tmp_path, special={"transmit_high": mid_at(3, 2.3)})
+    figures = judge(tmp_path)
+    assert figures["contention_band_top_v"][0] == pytest.approx(2.2, abs=1e-9)
+    assert figures["contention_band_top_over_vdd_v"][0] == pytest.approx(0.4, abs=1e-9)
+    assert figures["band_gate_voltage_v"][0] == pytest.approx(2.3, abs=1e-6)
+    assert figures["gate_voltage_max_v"][0] == pytest.approx(1.83, abs=1e-6)
+
+
+def test_contention_band_top_in_both_orders(tmp_path):
+    for high, low in ((mid_at(3, 2.3), mid_at(4, 2.4)), (mid_at(4, 2.4), mid_at(3, 2.3))):
+        fill(tmp_path, special={"transmit_high": high, "transmit_low": low})
+        figures = judge(tmp_path)
+        assert figures["contention_band_top_v"][0] == pytest.approx(3.63, abs=1e-9)
+        assert figures["band_gate_voltage_v"][0] == pytest.approx(2.4, abs=1e-6)
+
+
+def test_transmit_below_the_oxide_limit_counts_in_the_gate_row(tmp_path):
+    fill(tmp_path, special={"transmit_low": mid_at(2, 2.3)})
+    figures = judge(tmp_path)
+    assert figures["gate_voltage_max_v"][0] == pytest.approx(2.3, abs=1e-6)
+    assert "transmit_low up, pad 1.80 V" in figures["gate_voltage_max_v"][1]
+    assert figures["contention_band_top_v"][0] == pytest.approx(2.05, abs=1e-9)
+
+
+def test_receive_never_sets_the_band(tmp_path):
+    fill(tmp_path, special={"receive": mid_at(3, 2.3)})
+    figures = judge(tmp_path)
+    assert figures["gate_voltage_max_v"][0] == pytest.approx(2.3, abs=1e-6)
+    assert figures["contention_band_top_v"][0] == pytest.approx(2.05, abs=1e-9)
 
 
 def test_worst_direction_in_both_orders(tmp_path):

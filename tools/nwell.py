@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Post step of the nwell bench: well tie, forward bias, pad current and gate voltage over the pad sweeps."""
+"""Post step of the nwell bench: well tie, forward bias, pad current, gate voltage and the contention band over the pad sweeps."""
 
 import argparse
 import os
@@ -16,6 +16,7 @@ MODES = ("receive", "transmit_high", "transmit_low")
 PROBE_A = 10e-9
 PROBE_NAME = "10n"
 BAND_START_V = 0.2
+OXIDE_LIMIT_V = 2.05
 PAD_TOLERANCE_V = 0.1
 
 
@@ -42,8 +43,29 @@ def sweeps(vectors, source):
     return {"up": np.arange(0, peak + 1), "down": np.arange(peak, peak + int(back[0]) + 1)}
 
 
+def band_top(cases, pad="pad"):
+    """The contention band's upper edge: the highest transmit pad level with any oxide voltage over the limit."""
+    top = OXIDE_LIMIT_V
+    for mode, (base, oxide) in cases.items():
+        if mode == "receive":
+            continue
+        pad_v = rawfile.node(base, pad)
+        over = np.zeros(len(pad_v), bool)
+        for entry in oxide.values():
+            for volts in entry.values():
+                over |= volts > OXIDE_LIMIT_V
+        over &= pad_v > OXIDE_LIMIT_V
+        if over.any():
+            top = max(top, float(np.max(pad_v[over])))
+    return top
+
+
 def judge(folder, devices, vdd, pad="pad", well="xdut.xoutput.nw", sense="i(vsense)", source="v(pad_src)"):
-    """Figures over every mode and direction; transmit above VDD + 0.2 V is the unprotected band."""
+    """Figures over every mode and direction.
+
+    In transmit the tie and forward bias count up to VDD + 0.2 V, and the gate voltage up to a pad of 2.05 V
+    and again above the contention band's upper edge.
+    """
     figures = {name: (-np.inf, "") for name in ("nw_tie_mohm", "forward_bias_max_v", "pad_current_max_na", "gate_voltage_max_v",
                                                  "band_nw_tie_mohm", "band_gate_voltage_v", "band_forward_bias_v")}
 
@@ -51,10 +73,17 @@ def judge(folder, devices, vdd, pad="pad", well="xdut.xoutput.nw", sense="i(vsen
         if value > figures[name][0]:
             figures[name] = (value, where)
 
+    cases = {}
     for mode in MODES:
         base = rawfile.read(Path(folder) / case_name(mode, "0"))[-1]["vectors"]
+        cases[mode] = (base, gatevolts.oxide(devices, base))
+    top = band_top(cases, pad)
+    figures["contention_band_top_v"] = (top, "highest transmit level with an oxide voltage over 2.05 V")
+    figures["contention_band_top_over_vdd_v"] = (top - vdd, "band top less VDD")
+
+    for mode in MODES:
+        base, oxide = cases[mode]
         probe = rawfile.read(Path(folder) / case_name(mode, PROBE_NAME))[-1]["vectors"]
-        oxide = gatevolts.oxide(devices, base)
         for direction, points in sweeps(base, source).items():
             if points[-1] >= len(rawfile.node(probe, pad)):
                 raise NwellError(f"{mode} {direction}: the probed sweep is shorter than the plain one")
@@ -67,7 +96,9 @@ def judge(folder, devices, vdd, pad="pad", well="xdut.xoutput.nw", sense="i(vsen
                                      f"with the source at {vectors[source][points][index]:.3f} V")
             if np.max(np.abs(rawfile.node(probe, pad)[points] - pad_v)) > PAD_TOLERANCE_V:
                 raise NwellError(f"{mode} {direction}: the probed sweep is not at the same pad levels")
-            band = np.zeros(len(points), bool) if mode == "receive" else pad_v > vdd + BAND_START_V
+            transmit = mode != "receive"
+            band = np.full(len(points), transmit) & (pad_v > vdd + BAND_START_V)
+            contention = np.full(len(points), transmit) & (pad_v > OXIDE_LIMIT_V) & (pad_v <= top)
             tie = np.abs(rawfile.node(probe, well)[points] - well_v) / PROBE_A
             for name, mask in (("nw_tie_mohm", ~band), ("band_nw_tie_mohm", band)):
                 if mask.any():
@@ -79,7 +110,7 @@ def judge(folder, devices, vdd, pad="pad", well="xdut.xoutput.nw", sense="i(vsen
                     index = int(np.argmax(np.where(mask, forward, -np.inf)))
                     keep(name, forward[index], f"{mode} {direction}, pad {pad_v[index]:.2f} V")
             swept = {device: {terminal: volts[points] for terminal, volts in entry.items()} for device, entry in oxide.items()}
-            for name, mask in (("gate_voltage_max_v", ~band), ("band_gate_voltage_v", band)):
+            for name, mask in (("gate_voltage_max_v", ~contention), ("band_gate_voltage_v", contention)):
                 if mask.any():
                     worst = gatevolts.worst(swept, mask)
                     keep(name, worst.volts, f"{worst.terminal} of {worst.device}, {mode} {direction}, pad {pad_v[worst.index]:.2f} V")
