@@ -80,35 +80,51 @@ compose din_bit values 1 0 1 1 0 1 0 0 1 0 1 1 0 0 1 0 1 1 1 1
 compose pad_time values 545n 595n 645n 695n 745n 795n 845n 895n 1095n 1145n 1195n 1245n 1365n 1415n
 compose pad_bit values 1 0 1 1 0 0 1 0 0 1 0 1 0 1
 
-let errors = 0
+* A bit counts only when it was simulated and read right, so a run cut short shows as errors.
+let last = time[length(time)-1]
 let step = 20p
+let correct = 0
 let n = 0
 while n < length(din_time)
-  let k = floor(din_time[n]/step + 0.5)
-  let level = v(din)[k]
-  if (level > half) ne (din_bit[n] > 0.5)
-    let errors = errors + 1
-    let when = din_time[n]
-    echo DIN wrong at $&when s, level $&level V
+  let when = din_time[n]
+  if when > last
+    echo DIN not simulated at $&when s
+  else
+    let k = floor(when/step + 0.5)
+    let level = v(din)[k]
+    if (level > half) eq (din_bit[n] > 0.5)
+      let correct = correct + 1
+    else
+      echo DIN wrong at $&when s, level $&level V
+    end
   end
   let n = n + 1
 end
 let n = 0
 while n < length(pad_time)
-  let k = floor(pad_time[n]/step + 0.5)
-  let level = v(pad)[k]
-  let wanted = pad_bit[n]
-  if (wanted > 0.5 and (level < 0.8*vdd_level or level > vdd_level + 0.2)) or (wanted < 0.5 and level > 0.2*vdd_level)
-    let errors = errors + 1
-    let when = pad_time[n]
-    echo PAD wrong at $&when s, level $&level V
+  let when = pad_time[n]
+  if when > last
+    echo PAD not simulated at $&when s
+  else
+    let k = floor(when/step + 0.5)
+    let level = v(pad)[k]
+    let wanted = pad_bit[n]
+    if (wanted > 0.5 and level >= 0.8*vdd_level and level <= vdd_level + 0.2) or (wanted < 0.5 and level <= 0.2*vdd_level)
+      let correct = correct + 1
+    else
+      echo PAD wrong at $&when s, level $&level V
+    end
   end
   let n = n + 1
 end
-if first_edge_delay_ns > 4
-  let errors = errors + 1
+if first_edge_delay_ns <= 4
+  let correct = correct + 1
+else
   echo first edge after receiving a high took $&first_edge_delay_ns ns
 end
+let expected = length(din_time) + length(pad_time) + 1
+let errors = expected - correct
+print expected
 print errors
 .endc
 .end
