@@ -1,6 +1,7 @@
 import pytest
 
 import spicerun
+import trim
 import trimsearch
 
 
@@ -66,3 +67,28 @@ def test_value_printed_twice_fails():
     with pytest.raises(spicerun.SimulationError):
         spicerun.one("result_rise_ns = 1.0\nresult_rise_ns = 2.0\n", "result_rise_ns")
     assert spicerun.one("result_rise_ns = 1.5e+00\n", "result_rise_ns") == 1.5
+
+
+def test_corner_figure_is_read_at_the_trimmed_code():
+    # trimmed at code 5 (40 ohm); at the corner the same code gives 1000/18.75 = 53.33 ohm, code 10 would give 38.1
+    trimmed = {"pullup": table(10.0, 3.0), "pulldown": table(10.0, 3.0)}
+    corner = {"pullup": table(11.25, 1.5), "pulldown": table(10.0, 3.0)}
+    lines = trim.report(trimmed, corner)
+    assert "rout_pullup_at_corner_ohm = 53.333" in lines
+    assert "rout_pulldown_at_corner_ohm = 40.000" in lines
+    assert "pu_code = 5" in lines
+
+
+def test_corner_figure_in_both_orders():
+    low, high = table(11.25, 1.5), table(12.5, 3.75)
+    for pullup, pulldown, expected in ((low, high, ("53.333", "32.000")), (high, low, ("32.000", "53.333"))):
+        lines = trim.report({"pullup": table(10.0, 3.0), "pulldown": table(10.0, 3.0)}, {"pullup": pullup, "pulldown": pulldown})
+        assert f"rout_pullup_at_corner_ohm = {expected[0]}" in lines
+        assert f"rout_pulldown_at_corner_ohm = {expected[1]}" in lines
+
+
+def test_corner_table_missing_a_code_fails():
+    corner = table(11.25, 1.5)
+    del corner[5]
+    with pytest.raises(KeyError):
+        trim.report({"pullup": table(10.0, 3.0), "pulldown": table(10.0, 3.0)}, {"pullup": corner, "pulldown": table()})

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim bench: the code search at 1.8 V and 25 C, and the output resistance at the chosen codes."""
+"""Trim bench: the code search at 1.8 V and 25 C, and the output resistance at the chosen codes there and at the corner."""
 
 import sys
 
@@ -7,7 +7,8 @@ import spicerun
 import trimsearch
 
 
-def report(table):
+def report(table, corner):
+    """Figures of the codes picked at 1.8 V and 25 C, and the same codes at the corner's own supply and temperature."""
     lines = []
     for side, short in (("pullup", "pu"), ("pulldown", "pd")):
         resistances = table[side]
@@ -20,7 +21,8 @@ def report(table):
                   f"{short}_spare_low = {code}",
                   f"{short}_spare_high = {15 - code}",
                   f"rout_{side}_code0_ohm = {resistances[0]:.3f}",
-                  f"rout_{side}_code15_ohm = {resistances[15]:.3f}"]
+                  f"rout_{side}_code15_ohm = {resistances[15]:.3f}",
+                  f"rout_{side}_at_corner_ohm = {corner[side][code]:.3f}"]
     return lines
 
 
@@ -28,7 +30,7 @@ def main():
     try:
         folder, header, netlist = spicerun.environment()
         table = trimsearch.search(folder, header, netlist)
-        lines = report(table)
+        lines = report(table, trimsearch.at_corner(folder, header, netlist))
     except (spicerun.SimulationError, trimsearch.TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

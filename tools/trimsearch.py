@@ -62,12 +62,21 @@ def parse(log, side):
     return found
 
 
-def search(folder, header, netlist):
-    """{side: {code: ohm}} at 1.8 V and 25 C for the header's process."""
-    text = spicerun.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP)
+def sweep(folder, header_text, netlist, tag=""):
+    """{side: {code: ohm}} for every code, at the supply and temperature that the header text sets."""
     table = {}
     for side in ("pullup", "pulldown"):
-        log = spicerun.run(folder, f"trim_{side}", text, netlist, deck_body(side))
+        log = spicerun.run(folder, f"trim_{side}{tag}", header_text, netlist, deck_body(side))
         table[side] = parse(log, side)
         pick(table[side])
     return table
+
+
+def search(folder, header, netlist):
+    """{side: {code: ohm}} at 1.8 V and 25 C for the header's process."""
+    return sweep(folder, spicerun.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP), netlist)
+
+
+def at_corner(folder, header, netlist):
+    """{side: {code: ohm}} at the header's own supply and temperature."""
+    return sweep(folder, spicerun.header_at(header), netlist, "_at_corner")
