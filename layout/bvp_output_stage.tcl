@@ -1,0 +1,822 @@
+# SMALL DEVICES
+# One row per device of ip/bvp_output_stage.sp outside the legs. The bulk picks the band (VSS: pull-down,
+# nw: dynamic well, VDD: pull-up well) and the placement picks the row on either side of the band's channel.
+# Devices fill their row left to right in table order. Sizes are the schematic's (w is the total width).
+set devices {
+    {xlift          pfet_01v8_lvt  10    1     2   trk         VDD         PAD         nw   upper}
+    {xnw_pad        pfet_01v8_lvt  40    1     8   nw          VDD         PAD         nw   upper}
+    {xnw_trk        pfet_01v8      40    0.18  8   nw          trk         VDD         nw   upper}
+    {xsense         pfet_01v8_lvt  5     0.35  1   sense       VDD         PAD         nw   upper}
+    {xdetect        pfet_01v8_lvt  2     0.35  1   detect      VDD         PAD         nw   lower}
+    {xnw_vdd        pfet_01v8_lvt  2     1     1   nw          PAD         VDD         nw   lower}
+    {xnw_band       pfet_01v8      2     0.5   1   nw          sense       VDD         nw   lower}
+    {xreturn_pad    pfet_01v8_lvt  2     1     1   trk         PAD         trk_return  nw   lower}
+    {xreturn_band   pfet_01v8      1     0.5   1   trk         sense       trk_return  nw   lower}
+    {xtrk_pull_top  nfet_01v8      100   0.18  20  trk         VDD         trk_pull    VSS  upper}
+    {xtrk_pull_bot  nfet_01v8      100   0.15  20  trk_pull    trk_hold    VSS         VSS  upper}
+    {xsense_sink    nfet_01v8      0.42  16    1   sense_load  bias        VSS         VSS  lower}
+    {xsense_top     nfet_01v8      0.42  0.5   1   sense       VDD         sense_load  VSS  lower}
+    {xbias_n        nfet_01v8      2     0.5   1   bias        bias        VSS         VSS  lower}
+    {xdetect_top    nfet_01v8      0.42  2     1   detect      VDD         detect_load VSS  lower}
+    {xdetect_bot    nfet_01v8      0.42  0.5   1   detect_load TXEN        VSS         VSS  lower}
+    {xblock         nfet_01v8_lvt  0.42  0.5   1   detect      VDD         detect_low  VSS  lower}
+    {xclear_n       nfet_01v8      0.84  0.15  1   clear       detect_low  VSS         VSS  lower}
+    {xhold_na       nfet_01v8      0.84  0.15  1   trk_hold_b  TXEN        hold_stack  VSS  lower}
+    {xhold_nb       nfet_01v8      0.84  0.15  1   hold_stack  clear       VSS         VSS  lower}
+    {xhold_n        nfet_01v8      2     0.15  1   trk_hold    trk_hold_b  VSS         VSS  lower}
+    {xreturn_rx     pfet_01v8      2     0.15  1   trk_return  TXEN        VDD         VDD  lower}
+    {xkeep          pfet_01v8      0.42  2     1   detect_low  clear       VDD         VDD  lower}
+    {xclear_p       pfet_01v8      0.42  0.15  1   clear       detect_low  VDD         VDD  lower}
+    {xhold_pa       pfet_01v8      0.84  0.15  1   trk_hold_b  TXEN        VDD         VDD  lower}
+    {xhold_pb       pfet_01v8      0.84  0.15  1   trk_hold_b  clear       VDD         VDD  lower}
+    {xhold_p        pfet_01v8      4     0.15  1   trk_hold    trk_hold_b  VDD         VDD  lower}
+    {xbias_p        pfet_01v8      0.42  16    1   bias        VSS         VDD         VDD  upper}
+}
+
+# LEGS
+# Leg order along each row, left to right, with its finger count. The odd legs sit at the row ends so that
+# neighbouring legs share a source diffusion, and a dummy finger closes each end.
+set pulldown_legs {{0 29} {4 8} {3 4} {2 2} {1 1}}
+set pullup_legs {{0 27} {4 8} {3 4} {2 2} {1 1}}
+
+# GEOMETRY HELPERS
+# Coordinates are in um on Magic's 5 nm grid.
+proc grid {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+
+proc mcon_at {x y} {
+    square li $x $y 0.085
+    square mcon $x $y 0.085
+    square m1 $x $y 0.16
+}
+
+proc via1_at {x y} {
+    square via1 $x $y 0.13
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc via2_at {x y} {
+    square via2 $x $y 0.14
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    square m3 $x $y 0.165
+}
+
+proc via3_at {x y} {
+    square via3 $x $y 0.16
+    square m3 $x $y 0.25
+    square m4 $x $y 0.2
+}
+
+# Contact stack from a pin's own layer up to metal 3.
+proc stack_at {kind x y} {
+    if {$kind eq "li"} { mcon_at $x $y }
+    if {$kind in {li m1}} {
+        via1_at $x $y
+        square m1 $x $y 0.16
+        square m2 $x $y 0.185
+    }
+    via2_at $x $y
+}
+
+# Generator geometry, measured from the kit's cells: strip and gate centres, gate contact offset.
+proc finger_pitch {l} { return [expr {ceil((max($l, 0.185) + 0.29) * 100 - 1e-6) / 100.0}] }
+
+proc device_shape {model w l nf} {
+    set finger [expr {double($w) / $nf}]
+    if {$nf == 1} {
+        set offset [expr {$l / 2.0 + 0.145}]
+        set strips [list [expr {-$offset}] $offset]
+        set gates {0.0}
+    } else {
+        set pitch [finger_pitch $l]
+        set strips {}
+        set gates {}
+        for {set k 0} {$k <= $nf} {incr k} { lappend strips [expr {($k - $nf / 2.0) * $pitch}] }
+        for {set k 0} {$k < $nf} {incr k} { lappend gates [expr {($k + 0.5 - $nf / 2.0) * $pitch}] }
+    }
+    set reach [expr {[string match nfet* $model] ? 0.275 : 0.32}]
+    set pad [expr {max($l - 0.16, 0.17) + 0.16}]
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    return [dict create finger $finger strips $strips gates $gates reach $reach pad $pad alternate $alternate]
+}
+
+# Fingers whose poly contact is on the top (1) or bottom (-1) edge of the diffusion.
+proc contacted {shape side} {
+    set result {}
+    set index 0
+    foreach gate [dict get $shape gates] {
+        if {![dict get $shape alternate] || ($index % 2 == 1) == ($side == 1)} { lappend result $gate }
+        incr index
+    }
+    return $result
+}
+
+proc make_device {model w l nf} {
+    set finger [expr {double($w) / $nf}]
+    return [magic::gencell_makecell sky130::sky130_fd_pr__$model w $finger l $l nf $nf guard 0 viagate 0]
+}
+
+proc place {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x] [grid $y]
+    identify $name
+}
+
+# Poly contacts of one edge joined by local interconnect, widened away from the diffusion by depth.
+proc gate_bar {shape cx cy side gates depth {left {}} {right {}}} {
+    set half [expr {[dict get $shape pad] / 2.0}]
+    set y0 [expr {$cy + $side * ([dict get $shape finger] / 2.0 + [dict get $shape reach] - 0.085)}]
+    set y1 [expr {$y0 + $side * (0.17 + $depth)}]
+    if {$left eq ""} { set left [expr {$cx + [lindex $gates 0] - $half}] }
+    if {$right eq ""} { set right [expr {$cx + [lindex $gates end] + $half}] }
+    rect li $left $y0 $right $y1
+    return [list $y0 $y1]
+}
+
+# CHANNEL PINS
+# A pin is a point that joins its net's track in the band's channel through a metal-3 stub, or, for a
+# drop, through a metal-1 strap. Kinds: li, m1, m2 (stack from that layer), drop (metal-1 strap).
+set pins [dict create]
+
+proc pin {band net kind x y} {
+    global pins
+    dict lappend pins $band [list $net $kind [grid $x] [grid $y]]
+}
+
+# DEVICES
+# Every cell is generated before units change, because the generators draw in internal units.
+set cells [dict create]
+foreach device $devices {
+    lassign $device name model w l nf
+    dict set cells $name [make_device $model $w $l $nf]
+}
+set pd_low_cell [make_device nfet_01v8 [expr {1.5 * 46}] 0.15 46]
+set pd_high_cell [make_device nfet_01v8 [expr {1.5 * 46}] 0.18 46]
+set pu_low_cell [make_device pfet_01v8 [expr {6.5 * 44}] 0.15 44]
+set pu_high_cell [make_device pfet_01v8 [expr {6.5 * 44}] 0.18 44]
+
+
+# LEG MAP
+# Finger f lies between diffusions f and f + 1. Odd diffusions are leg mid nodes, even ones the rail
+# (VSS or VDD on the gated row, PAD on the row at the pad), and the two outer diffusions join the end legs'
+# mid nodes, so the dummy fingers have source and drain shorted.
+proc leg_map {legs} {
+    set owner {dummy}
+    foreach leg $legs {
+        lassign $leg id count
+        for {set k 0} {$k < $count} {incr k} { lappend owner $id }
+    }
+    lappend owner dummy
+    set nf [llength $owner]
+    set mids {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k == 0} {
+            lappend mids [lindex $owner 1]
+        } elseif {$k == $nf} {
+            lappend mids [lindex $owner end-1]
+        } elseif {$k % 2 == 1} {
+            set leg [lindex $owner $k]
+            if {$leg eq "dummy"} { set leg [lindex $owner [expr {$k - 1}]] }
+            lappend mids $leg
+        } else {
+            lappend mids {}
+        }
+    }
+    return [dict create owner $owner mids $mids nf $nf]
+}
+
+# Diffusion x positions of a row whose leftmost strip is at x0.
+proc strip_x {x0 k} { return [expr {$x0 + 0.48 * $k}] }
+proc gate_x {x0 f} { return [expr {$x0 + 0.48 * $f + 0.24}] }
+
+# Fingers of one leg with their poly contact on the top (odd f) or bottom (even f) edge.
+proc leg_fingers {map id side} {
+    set result {}
+    set f 0
+    foreach owner [dict get $map owner] {
+        if {$owner eq $id && (($f % 2 == 1) == ($side == 1))} { lappend result $f }
+        incr f
+    }
+    return $result
+}
+
+# Rail diffusion for a leg's gate stack: the one nearest the middle of its contacted fingers.
+proc stack_column {map id fingers} {
+    set middle [expr {([lindex $fingers 0] + [lindex $fingers end] + 1) / 2.0}]
+    set best {}
+    for {set k 2} {$k < [dict get $map nf] - 1} {incr k 2} {
+        set left [lindex [dict get $map owner] [expr {$k - 1}]]
+        set right [lindex [dict get $map owner] $k]
+        if {$left ne $id && $right ne $id} continue
+        if {$best eq "" || abs($k - $middle) < abs($best - $middle)} { set best $k }
+    }
+    return $best
+}
+
+proc leg_span {map id x0} {
+    set ks {}
+    set k 0
+    foreach mid [dict get $map mids] {
+        if {$mid eq $id} { lappend ks $k }
+        incr k
+    }
+    return [list [strip_x $x0 [lindex $ks 0]] [strip_x $x0 [lindex $ks end]]]
+}
+
+# FLOORPLAN IN X
+# The pre-driver is on the left, where the leg gates and TXEN enter on metal 2.
+set pd_map [leg_map $pulldown_legs]
+set pu_map [leg_map $pullup_legs]
+set pd_x0 2.52
+set pu_x0 3.0
+set pd_x1 [strip_x $pd_x0 [dict get $pd_map nf]]
+set pu_x1 [strip_x $pu_x0 [dict get $pu_map nf]]
+set edge_left -0.6
+set well_inset 1.9                            ;# p+ ring to n+ ring, leaves 1.55 um from n-well to p+ tap
+set gutter [list [expr {$pd_x1 + 1.3}] [expr {$pd_x1 + 2.0}]]
+set leg_end [expr {[lindex $gutter end] + 0.3}]
+set small_start [expr {[lindex $gutter end] + 0.7}]
+set row_start [dict create N,upper $small_start N,lower 1.0 nw,upper $small_start nw,lower 2.6 \
+    VDD,lower $small_start VDD,upper 2.6]
+set leg_row [dict create N upper nw upper VDD lower]
+set band_of [dict create VSS N nw nw VDD VDD]
+
+# Stub columns of a device placed with its leftmost strip at x.
+proc device_columns {shape x} {
+    set strips [dict get $shape strips]
+    set shift [expr {$x - [lindex $strips 0]}]
+    return [list [expr {$x - 0.7}] $shift [expr {[lindex $strips end] + $shift + 0.7}]]
+}
+
+# Leg-row devices first, then the facing row, moved right until none of its stubs meets a leg-row stub.
+set vdd_tap [expr {$pd_x1 + 0.55}]
+set forbidden [dict create N [list $vdd_tap] nw $gutter VDD {}]
+set placed [dict create]
+foreach band {N nw VDD} {
+    foreach row [list [dict get $leg_row $band] [expr {[dict get $leg_row $band] eq "upper" ? "lower" : "upper"}]] {
+        set x [expr {[dict get $row_start $band,$row] + 0.7}]
+        foreach device $devices {
+            lassign $device name model w l nf drain gate source bulk placement
+            if {[dict get $band_of $bulk] ne $band || $placement ne $row} continue
+            set shape [device_shape $model $w $l $nf]
+            dict set shapes $name $shape
+            if {$row ne [dict get $leg_row $band]} {
+                while 1 {
+                    set clash 0
+                    foreach column [device_columns $shape $x] {
+                        foreach other [dict get $forbidden $band] {
+                            if {abs($column - $other) < 0.7} { set clash 1 }
+                        }
+                    }
+                    if {!$clash} break
+                    set x [expr {$x + 0.05}]
+                }
+            }
+            lassign [device_columns $shape $x] left centre right
+            if {$row eq [dict get $leg_row $band]} {
+                dict lappend forbidden $band $left $centre $right
+            }
+            dict set placed $name [list $band $row $centre]
+            set x [expr {$right + 1.4}]
+            dict set row_end $band,$row $right
+        }
+    }
+}
+set small_end $leg_end
+dict for {key value} $row_end { set small_end [expr {max($small_end, $value)}] }
+
+# CHANNEL TRACKS
+# Pin columns of every net in each band, then one metal-2 track a net and band, packed into slots. The leg
+# gates keep the slots nearest their row across the whole leg part, so no device stub crosses a leg stub.
+set columns [dict create]
+proc column {band net x} {
+    global columns
+    dict lappend columns $band,$net $x
+}
+
+foreach device $devices {
+    lassign $device name model w l nf drain gate source bulk
+    lassign [dict get $placed $name] band row centre
+    set shape [dict get $shapes $name]
+    set half [expr {([lindex [dict get $shape strips] end] - [lindex [dict get $shape strips] 0]) / 2.0}]
+    column $band $drain [expr {$centre - $half - 0.7}]
+    column $band $gate $centre
+    column $band $source [expr {$centre + $half + 0.7}]
+}
+
+set leg_nets [dict create N {} nw {} VDD {}]
+foreach leg $pulldown_legs {
+    set id [lindex $leg 0]
+    dict lappend leg_nets N NGATE$id
+    column N NGATE$id $edge_left
+}
+foreach leg $pullup_legs {
+    set id [lindex $leg 0]
+    dict lappend leg_nets VDD PGATE$id
+    column VDD PGATE$id $edge_left
+}
+column N VDD $vdd_tap
+column nw trk [lindex $gutter 0]
+column nw PAD [lindex $gutter 1]
+column VDD TXEN $edge_left
+
+# Nets that reach more than one band, or a ring, get a metal-4 trunk right of the devices.
+set anchors [dict create VSS N nw nw VDD VDD]
+set trunked {}
+set net_bands [dict create]
+dict for {key value} $columns {
+    lassign [split $key ,] band net
+    dict lappend net_bands $net $band
+}
+dict for {net bands} $net_bands {
+    if {[llength $bands] > 1 || [dict exists $anchors $net]} { lappend trunked $net }
+}
+set trunked [lsort $trunked]
+set trunk_x [dict create]
+set x [expr {$small_end + 1.0}]
+foreach net $trunked {
+    dict set trunk_x $net $x
+    set x [expr {$x + 0.9}]
+}
+set inner_right [expr {$x + 0.1}]
+set ring_right [expr {$inner_right + $well_inset}]
+
+set slots [dict create]
+set slot_count [dict create N 0 nw 0 VDD 0]
+foreach band {N nw VDD} {
+    set intervals {}
+    dict for {key xs} $columns {
+        lassign [split $key ,] b net
+        if {$b ne $band} continue
+        if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
+        set lo [tcl::mathfunc::min {*}$xs]
+        set hi [tcl::mathfunc::max {*}$xs]
+        if {$net in [dict get $leg_nets $band]} { set hi $leg_end }
+        lappend intervals [list $net $lo $hi]
+    }
+    set ends {}
+    foreach net [dict get $leg_nets $band] {
+        dict set slots $band,$net [llength $ends]
+        lappend ends $leg_end
+    }
+    foreach interval [lsort -real -index 1 $intervals] {
+        lassign $interval net lo hi
+        if {$net in [dict get $leg_nets $band]} continue
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] > $lo - 0.6} { incr slot }
+        if {$slot == [llength $ends]} { lappend ends $hi } else { lset ends $slot $hi }
+        dict set slots $band,$net $slot
+    }
+    dict set slot_count $band [llength $ends]
+}
+
+# FLOORPLAN IN Y
+# Bands from the pad edge up: pull-down (p+ ring), dynamic well (n+ ring on nw inside a p+ ring) and VDD
+# well (n+ ring on VDD inside a p+ ring). Each band has a row on either side of its channel.
+proc extents {shape} {
+    set half [expr {[dict get $shape finger] / 2.0 + [dict get $shape reach]}]
+    set far [expr {[dict get $shape alternate] ? 0.25 : 0.2}]
+    return [list [expr {$half + 0.52}] [expr {$half + $far}]]
+}
+
+proc row_height {band row} {
+    global devices placed shapes
+    set height 0
+    foreach device $devices {
+        set name [lindex $device 0]
+        lassign [dict get $placed $name] b r
+        if {$b ne $band || $r ne $row} continue
+        lassign [extents [dict get $shapes $name]] near far
+        set height [expr {max($height, $near + $far)}]
+    }
+    return $height
+}
+
+proc channel_height {band} {
+    global slot_count
+    return [expr {0.6 + ([dict get $slot_count $band] - 1) * 0.46}]
+}
+
+set channel [dict create]
+set bottom 0.0
+set ch_bot [expr {$bottom + 0.7 + [row_height N lower]}]
+set ch_top [expr {$ch_bot + [channel_height N]}]
+dict set channel N [list $ch_bot $ch_top]
+set pd_y_low [expr {$ch_top + 1.5}]
+set pd_y_high [expr {$pd_y_low + 3.2}]
+set y_nw_band [expr {max($pd_y_high + 1.94, $ch_top + [row_height N upper] + 0.7)}]
+
+set nw_ring_bottom [expr {$y_nw_band + $well_inset}]
+set ch_bot [expr {$nw_ring_bottom + 0.7 + [row_height nw lower]}]
+set ch_top [expr {$ch_bot + [channel_height nw]}]
+dict set channel nw [list $ch_bot $ch_top]
+set pu_y_high [expr {$ch_top + 4.135}]
+set nw_ring_top [expr {max($pu_y_high + 4.4, $ch_top + [row_height nw upper] + 0.7)}]
+set y_vdd_band [expr {$nw_ring_top + $well_inset}]
+
+set vdd_ring_bottom [expr {$y_vdd_band + $well_inset}]
+set pu_y_low [expr {$vdd_ring_bottom + 4.4}]
+set ch_bot [expr {max($pu_y_low + 4.035, $vdd_ring_bottom + 0.7 + [row_height VDD lower])}]
+set ch_top [expr {$ch_bot + [channel_height VDD]}]
+dict set channel VDD [list $ch_bot $ch_top]
+set vdd_ring_top [expr {$ch_top + [row_height VDD upper] + 0.7}]
+set top [expr {$vdd_ring_top + $well_inset}]
+
+proc slot_y {band net} {
+    global slots channel leg_row
+    set slot [dict get $slots $band,$net]
+    lassign [dict get $channel $band] low high
+    if {[dict get $leg_row $band] eq "upper"} { return [expr {$high - 0.3 - 0.46 * $slot}] }
+    return [expr {$low + 0.3 + 0.46 * $slot}]
+}
+
+# LAYOUT CELL
+units microns
+cellname create bvp_output_stage
+load bvp_output_stage
+box values 0 0 0 0
+
+# RINGS AND WELLS
+# Metal 1 runs along every ring edge except where the pull-up mid nodes cross on metal 1.
+proc ring_metal {x1 y1 x2 y2} {
+    if {$y1 == $y2} {
+        rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
+        rect m1 [expr {$x1 + 0.2}] [expr {$y1 - 0.145}] [expr {$x2 - 0.2}] [expr {$y1 + 0.145}]
+    } else {
+        rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
+        rect m1 [expr {$x1 - 0.145}] [expr {$y1 + 0.2}] [expr {$x1 + 0.145}] [expr {$y2 - 0.2}]
+    }
+}
+
+proc ring {kind x1 y1 x2 y2 {open_edges {}}} {
+    global pu_x0 pu_x1
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    units internal
+    if {$kind eq "p"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+    units microns
+    foreach y [list $y1 $y2] {
+        if {$y in $open_edges} {
+            ring_metal $x1 $y [expr {$pu_x0 - 1.0}] $y
+            ring_metal [expr {$pu_x1 + 1.0}] $y $x2 $y
+        } else {
+            ring_metal $x1 $y $x2 $y
+        }
+    }
+    ring_metal $x1 $y1 $x1 $y2
+    ring_metal $x2 $y1 $x2 $y2
+}
+
+ring p 0 $bottom $ring_right $y_nw_band
+ring p 0 $y_nw_band $ring_right $y_vdd_band [list $y_vdd_band]
+ring p 0 $y_vdd_band $ring_right $top [list $y_vdd_band]
+ring n $well_inset $nw_ring_bottom $inner_right $nw_ring_top [list $nw_ring_top]
+ring n $well_inset $vdd_ring_bottom $inner_right $vdd_ring_top [list $vdd_ring_bottom]
+
+# PULL-DOWN ROWS
+# The gated row (L 0.15) sits at yl over the VSS side, the row gated at VDD (L 0.18) at yh over the pad
+# side. Each mid node runs straight up on metal 1 from one row's strip to the other's, and a metal-2 bar
+# over the gated row joins a leg's columns. Gate contacts alternate between the finger ends, so every
+# gate is joined on both edges: NGATE through metal-1 drops below and a metal-3 stub from between the
+# rows, the VDD gates through local interconnect around the row ends.
+set nf [dict get $pd_map nf]
+set yl $pd_y_low
+set yh $pd_y_high
+place $pd_low_cell pd_low [expr {($pd_x0 + $pd_x1) / 2.0}] $yl
+place $pd_high_cell pd_high [expr {($pd_x0 + $pd_x1) / 2.0}] $yh
+set pd_shape [dict create finger 1.5 reach 0.275 pad 0.33]
+
+for {set k 0} {$k <= $nf} {incr k} {
+    set x [strip_x $pd_x0 $k]
+    if {[lindex [dict get $pd_map mids] $k] ne ""} {
+        rect m1 [expr {$x - 0.115}] [expr {$yl + 0.7}] [expr {$x + 0.115}] [expr {$yh - 0.7}]
+        via1_at $x [expr {$yl + 0.45}]
+    } else {
+        via1_at $x [expr {$yl - 0.45}]
+        via1_at $x $yh
+    }
+}
+rect m2 0 [expr {$yl - 0.61}] [expr {$pd_x1 + 0.8}] [expr {$yl - 0.29}]
+rect m2 [expr {$pd_x0 - 0.13}] [expr {$yh - 0.45}] [expr {$pd_x1 + 0.13}] [expr {$yh + 0.45}]
+
+set stack_columns {}
+foreach leg $pulldown_legs {
+    set id [lindex $leg 0]
+    lassign [leg_span $pd_map $id $pd_x0] left right
+    rect m2 [expr {$left - 0.13}] [expr {$yl + 0.29}] [expr {$right + 0.13}] [expr {$yl + 0.61}]
+
+    set fingers [leg_fingers $pd_map $id -1]
+    if {$fingers ne ""} {
+        set gates {}
+        foreach f $fingers { lappend gates [expr {[gate_x $pd_x0 $f] - $pd_x0}] }
+        gate_bar $pd_shape $pd_x0 $yl -1 $gates 0.33
+        set x1 [expr {[gate_x $pd_x0 [lindex $fingers 0]] - 0.165}]
+        set x2 [expr {[gate_x $pd_x0 [lindex $fingers end]] + 0.165}]
+        rect m1 $x1 [expr {$yl - 1.39}] $x2 [expr {$yl - 1.07}]
+        rect mcon [expr {$x1 + 0.08}] [expr {$yl - 1.315}] [expr {$x2 - 0.08}] [expr {$yl - 1.145}]
+        pin N NGATE$id drop [expr {($x1 + $x2) / 2.0}] [expr {$yl - 1.23}]
+    }
+
+    set fingers [leg_fingers $pd_map $id 1]
+    if {$fingers ne ""} {
+        set k [stack_column $pd_map $id $fingers]
+        set x [strip_x $pd_x0 $k]
+        lappend stack_columns $x
+        set gates {}
+        foreach f $fingers { lappend gates [expr {[gate_x $pd_x0 $f] - $pd_x0}] }
+        set x1 [expr {min([gate_x $pd_x0 [lindex $fingers 0]] - 0.165, $x - 0.165)}]
+        set x2 [expr {max([gate_x $pd_x0 [lindex $fingers end]] + 0.165, $x + 0.165)}]
+        gate_bar $pd_shape $pd_x0 $yl 1 $gates 0.33 $x1 $x2
+        pin N NGATE$id li $x [expr {$yl + 1.25}]
+    }
+}
+
+# DUMMY FINGERS
+# Each dummy's gate is tied to the mid node on both of its sides, so it has gate, source and drain on
+# one net and drops out of LVS. The tie is a metal-1 bridge between the two mid strips.
+proc dummy_tie {x0 f y side offset} {
+    set left [strip_x $x0 $f]
+    set right [strip_x $x0 [expr {$f + 1}]]
+    set pad [expr {$y + $side * $offset}]
+    mcon_at [gate_x $x0 $f] $pad
+    rect m1 [expr {$left - 0.115}] [expr {$pad + $side * 0.175}] [expr {$right + 0.115}] [expr {$pad - $side * 0.425}]
+}
+dummy_tie $pd_x0 0 $yl -1 1.025
+dummy_tie $pd_x0 [expr {$nf - 1}] $yl 1 1.025
+dummy_tie $pd_x0 0 $yh -1 1.025
+dummy_tie $pd_x0 [expr {$nf - 1}] $yh 1 1.025
+
+# The VDD gates of the pad-side row are joined by local interconnect around both row ends, passing
+# outside the dummy contacts, and reach the channel through a stub at the right end.
+proc joined_gates {shape x0 nf y left right} {
+    set reach [expr {[dict get $shape finger] / 2.0 + [dict get $shape reach]}]
+    set low {}
+    set high {}
+    for {set f 2} {$f < $nf - 1} {incr f 2} { lappend low [expr {[gate_x $x0 $f] - $x0}] }
+    for {set f 1} {$f < $nf - 1} {incr f 2} { lappend high [expr {[gate_x $x0 $f] - $x0}] }
+    set first [expr {$x0 + [lindex $low 0] - 0.165}]
+    set last [expr {$x0 + [lindex $high end] + 0.165}]
+    gate_bar $shape $x0 $y -1 $low 0.43 $first $right
+    gate_bar $shape $x0 $y 1 $high 0.43 $left $last
+    rect li $left [expr {$y - $reach - 0.515}] $first [expr {$y - $reach - 0.255}]
+    rect li $last [expr {$y + $reach + 0.255}] $right [expr {$y + $reach + 0.515}]
+    rect li $left [expr {$y - $reach - 0.515}] [expr {$left + 0.2}] [expr {$y + $reach + 0.515}]
+    rect li [expr {$right - 0.2}] [expr {$y - $reach - 0.515}] $right [expr {$y + $reach + 0.515}]
+    return [list $first $last]
+}
+lassign [joined_gates $pd_shape $pd_x0 $nf $yh [expr {$pd_x0 - 0.65}] [expr {$pd_x1 + 0.65}]] first last
+rect m1 [expr {$pd_x0 - 0.65}] [expr {$yh + 1.1}] [expr {$last - 0.35}] [expr {$yh + 1.45}]
+rect mcon [expr {$pd_x0 - 0.55}] [expr {$yh + 1.19}] [expr {$last - 0.45}] [expr {$yh + 1.36}]
+pin N VDD li $vdd_tap $yh
+
+# VSS strap on metal 4 over the gated row, fed from the VSS bar between the gate stubs
+set yv [expr {$yl - 0.45}]
+for {set k 4} {$k < $nf - 1} {incr k 4} {
+    set x [strip_x $pd_x0 $k]
+    set near 0
+    foreach column $stack_columns { if {abs($column - $x) < 0.9} { set near 1 } }
+    if {$near} continue
+    via2_at $x $yv
+    via3_at $x $yv
+}
+via1_at 0 $yv
+rect m4 1.0 [expr {$yl - 1.05}] [expr {$pd_x1 - 0.5}] [expr {$yl + 0.15}]
+
+# PULL-UP ROWS
+# The gated row (L 0.15, VDD well) sits at yv2, the row gated by trk (L 0.18, dynamic well) at yw. Mid
+# nodes run on metal 1 from one row to the other across both wells' rings and the p+ ring between them.
+# PGATE reaches its leg through metal-1 drops above the gated row and metal-3 stubs from below it.
+set nf [dict get $pu_map nf]
+set yv2 $pu_y_low
+set yw $pu_y_high
+place $pu_low_cell pu_low [expr {($pu_x0 + $pu_x1) / 2.0}] $yv2
+place $pu_high_cell pu_high [expr {($pu_x0 + $pu_x1) / 2.0}] $yw
+set pu_shape [dict create finger 6.5 reach 0.32 pad 0.33]
+
+for {set k 0} {$k <= $nf} {incr k} {
+    set x [strip_x $pu_x0 $k]
+    if {[lindex [dict get $pu_map mids] $k] ne ""} {
+        rect m1 [expr {$x - 0.115}] [expr {$yw + 3.2}] [expr {$x + 0.115}] [expr {$yv2 - 3.2}]
+        rect via1 [expr {$x - 0.13}] [expr {$yv2 - 2.75}] [expr {$x + 0.13}] [expr {$yv2 - 0.75}]
+    } else {
+        rect via1 [expr {$x - 0.13}] [expr {$yv2 + 0.75}] [expr {$x + 0.13}] [expr {$yv2 + 2.75}]
+        rect via1 [expr {$x - 0.13}] [expr {$yw - 1.2}] [expr {$x + 0.13}] [expr {$yw + 1.2}]
+    }
+}
+rect m2 $well_inset [expr {$yv2 + 0.6}] [expr {$pu_x1 + 0.13}] [expr {$yv2 + 2.9}]
+rect m2 [expr {$pu_x0 - 0.13}] [expr {$yw - 1.45}] [expr {[lindex $gutter 1] + 0.2}] [expr {$yw + 1.45}]
+
+set stack_columns {}
+foreach leg $pullup_legs {
+    set id [lindex $leg 0]
+    lassign [leg_span $pu_map $id $pu_x0] left right
+    rect m2 [expr {$left - 0.13}] [expr {$yv2 - 2.9}] [expr {$right + 0.13}] [expr {$yv2 - 0.6}]
+
+    set fingers [leg_fingers $pu_map $id 1]
+    if {$fingers ne ""} {
+        set gates {}
+        foreach f $fingers { lappend gates [expr {[gate_x $pu_x0 $f] - $pu_x0}] }
+        gate_bar $pu_shape $pu_x0 $yv2 1 $gates 0.33
+        set x1 [expr {[gate_x $pu_x0 [lindex $fingers 0]] - 0.165}]
+        set x2 [expr {[gate_x $pu_x0 [lindex $fingers end]] + 0.165}]
+        rect m1 $x1 [expr {$yv2 + 3.64}] $x2 [expr {$yv2 + 3.96}]
+        rect mcon [expr {$x1 + 0.08}] [expr {$yv2 + 3.715}] [expr {$x2 - 0.08}] [expr {$yv2 + 3.885}]
+        pin VDD PGATE$id drop [expr {($x1 + $x2) / 2.0}] [expr {$yv2 + 3.8}]
+    }
+
+    set fingers [leg_fingers $pu_map $id -1]
+    if {$fingers ne ""} {
+        set k [stack_column $pu_map $id $fingers]
+        set x [strip_x $pu_x0 $k]
+        lappend stack_columns $x
+        set gates {}
+        foreach f $fingers { lappend gates [expr {[gate_x $pu_x0 $f] - $pu_x0}] }
+        set x1 [expr {min([gate_x $pu_x0 [lindex $fingers 0]] - 0.165, $x - 0.165)}]
+        set x2 [expr {max([gate_x $pu_x0 [lindex $fingers end]] + 0.165, $x + 0.165)}]
+        gate_bar $pu_shape $pu_x0 $yv2 -1 $gates 0.33 $x1 $x2
+        pin VDD PGATE$id li $x [expr {$yv2 - 3.75}]
+    }
+}
+
+# DUMMY FINGERS AND trk GATES
+dummy_tie $pu_x0 0 $yv2 -1 3.57
+dummy_tie $pu_x0 [expr {$nf - 1}] $yv2 1 3.57
+dummy_tie $pu_x0 0 $yw -1 3.57
+dummy_tie $pu_x0 [expr {$nf - 1}] $yw 1 3.57
+lassign [joined_gates $pu_shape $pu_x0 $nf $yw [expr {$pu_x0 - 0.65}] [expr {$pu_x1 + 0.65}]] first last
+rect m1 $first [expr {$yw - 3.95}] [expr {[lindex $gutter 0] + 0.2}] [expr {$yw - 3.62}]
+rect mcon [expr {$first + 0.08}] [expr {$yw - 3.87}] [expr {$pu_x1 + 0.5}] [expr {$yw - 3.7}]
+pin nw trk m1 [lindex $gutter 0] [expr {$yw - 3.785}]
+pin nw PAD m2 [lindex $gutter 1] $yw
+
+# VDD strap on metal 4 over the gated row, fed from the VDD bar between the gate stubs
+set yd [expr {$yv2 + 1.75}]
+for {set k 4} {$k < $nf - 1} {incr k 4} {
+    set x [strip_x $pu_x0 $k]
+    set near 0
+    foreach column $stack_columns { if {abs($column - $x) < 0.9} { set near 1 } }
+    if {$near} continue
+    via2_at $x $yd
+    via3_at $x $yd
+}
+via1_at $well_inset $yd
+rect m4 [expr {$pu_x0 + 0.5}] [expr {$yv2 + 0.6}] [expr {$pu_x1 - 0.5}] [expr {$yv2 + 2.9}]
+
+# PAD straps on metal 4 from the trk-gated row down to the pad-side pull-down row
+foreach x {5.0 10.0 15.0 20.0} {
+    rect via2 [expr {$x - 0.9}] [expr {$yw - 1.2}] [expr {$x + 0.9}] [expr {$yw + 1.2}]
+    rect m3 [expr {$x - 1.0}] [expr {$yw - 1.3}] [expr {$x + 1.0}] [expr {$yw + 1.3}]
+    rect via3 [expr {$x - 0.9}] [expr {$yw - 1.2}] [expr {$x + 0.9}] [expr {$yw + 1.2}]
+    rect via2 [expr {$x - 0.9}] [expr {$yh - 0.3}] [expr {$x + 0.9}] [expr {$yh + 0.3}]
+    rect m3 [expr {$x - 1.0}] [expr {$yh - 0.4}] [expr {$x + 1.0}] [expr {$yh + 0.4}]
+    rect via3 [expr {$x - 0.9}] [expr {$yh - 0.25}] [expr {$x + 0.9}] [expr {$yh + 0.25}]
+    rect m4 [expr {$x - 1.0}] [expr {$yh - 0.4}] [expr {$x + 1.0}] [expr {$yw + 1.3}]
+}
+
+# SMALL DEVICES
+# Drain strips join on a metal-2 bar that ends in a stub left of the device, source strips on one that ends
+# right of it, and the gate contacts facing the channel on local interconnect with a stub at the centre.
+# Where contacts alternate, both edges are joined around the device ends.
+foreach device $devices {
+    lassign $device name model w l nf drain gate source bulk
+    lassign [dict get $placed $name] band row cx
+    set shape [dict get $shapes $name]
+    lassign [dict get $channel $band] low high
+    lassign [extents $shape] near far
+    set side [expr {$row eq "upper" ? -1 : 1}]
+    set cy [expr {$row eq "upper" ? $high + $near : $low - $near}]
+    place [dict get $cells $name] $name $cx $cy
+
+    set half [expr {[dict get $shape finger] / 2.0}]
+    set yd [expr {$cy + $half - 0.16}]
+    set ys [expr {$cy - $half + 0.16}]
+    set strips [dict get $shape strips]
+    set drains {}
+    set sources {}
+    set k 0
+    foreach offset $strips {
+        set x [expr {$cx + $offset}]
+        if {$k % 2 == 0} {
+            via1_at $x $yd
+            lappend drains $x
+        } else {
+            via1_at $x $ys
+            lappend sources $x
+        }
+        incr k
+    }
+    set xd [expr {$cx + [lindex $strips 0] - 0.7}]
+    set xs [expr {$cx + [lindex $strips end] + 0.7}]
+    rect m2 [expr {$xd - 0.185}] [expr {$yd - 0.16}] [expr {[lindex $drains end] + 0.13}] [expr {$yd + 0.16}]
+    rect m2 [expr {[lindex $sources 0] - 0.13}] [expr {$ys - 0.16}] [expr {$xs + 0.185}] [expr {$ys + 0.16}]
+    pin $band $drain m2 $xd $yd
+    pin $band $source m2 $xs $ys
+
+    if {[dict get $shape alternate]} {
+        set left [expr {$cx + [lindex $strips 0] - 0.5}]
+        set right [expr {$cx + [lindex $strips end] + 0.5}]
+        lassign [gate_bar $shape $cx $cy $side [contacted $shape $side] 0.33 $left $right] - inner
+        lassign [gate_bar $shape $cx $cy [expr {-$side}] [contacted $shape [expr {-$side}]] 0.1 $left $right] - outer
+        rect li $left $inner [expr {$left + 0.2}] $outer
+        rect li [expr {$right - 0.2}] $inner $right $outer
+    } else {
+        set gates [contacted $shape $side]
+        set pad [expr {[dict get $shape pad] / 2.0}]
+        set left [expr {min($cx + [lindex $gates 0] - $pad, $cx - 0.2)}]
+        set right [expr {max($cx + [lindex $gates end] + $pad, $cx + 0.2)}]
+        gate_bar $shape $cx $cy $side $gates 0.33 $left $right
+    }
+    pin $band $gate li $cx [expr {$cy + $side * ($half + [dict get $shape reach] + 0.3)}]
+}
+
+# STUBS AND TRACKS
+dict for {band list} $pins {
+    foreach entry $list {
+        lassign $entry net kind x y
+        set yt [slot_y $band $net]
+        dict lappend reach $band,$net $x
+        if {$kind eq "drop"} {
+            rect m1 [expr {$x - 0.13}] [expr {min($y, $yt) - 0.16}] [expr {$x + 0.13}] [expr {max($y, $yt) + 0.16}]
+            via1_at $x $yt
+            continue
+        }
+        stack_at $kind $x $y
+        set y1 [expr {min($y, $yt) - 0.17}]
+        set y2 [expr {max($y, $yt) + 0.17}]
+        if {$y2 - $y1 < 0.75} { set y2 [expr {$y1 + 0.75}] }
+        rect m3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
+        via2_at $x $yt
+    }
+}
+
+dict for {key xs} $reach {
+    lassign [split $key ,] band net
+    if {$key eq "VDD,TXEN" || $net in [dict get $leg_nets $band]} { lappend xs $edge_left }
+    if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
+    set yt [slot_y $band $net]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.14}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.14}]
+}
+
+# TRUNKS
+set ring_y [dict create VSS $bottom nw $nw_ring_bottom VDD $vdd_ring_bottom]
+foreach net $trunked {
+    set x [dict get $trunk_x $net]
+    set ys {}
+    foreach band {N nw VDD} {
+        if {![dict exists $reach $band,$net]} continue
+        set yt [slot_y $band $net]
+        via2_at $x $yt
+        via3_at $x $yt
+        lappend ys $yt
+    }
+    if {[dict exists $ring_y $net]} {
+        set yr [dict get $ring_y $net]
+        via1_at $x $yr
+        square m2 $x $yr 0.185
+        via2_at $x $yr
+        via3_at $x $yr
+        lappend ys $yr
+    }
+    rect m4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# LABELS
+# Ports in the schematic's order, then the inner nets that benches probe.
+proc port_label {name layer x y index} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+    port make $index
+}
+
+set index 1
+port_label PAD m4 5.0 [expr {($pd_y_high + $pu_y_high) / 2.0}] $index
+foreach leg {0 1 2 3 4} {
+    port_label PGATE$leg m2 [expr {$edge_left + 0.15}] [slot_y VDD PGATE$leg] [incr index]
+}
+foreach leg {0 1 2 3 4} {
+    port_label NGATE$leg m2 [expr {$edge_left + 0.15}] [slot_y N NGATE$leg] [incr index]
+}
+port_label TXEN m2 [expr {$edge_left + 0.15}] [slot_y VDD TXEN] [incr index]
+port_label VDD m4 [expr {$pu_x0 + 2.0}] [expr {$pu_y_low + 2.7}] [incr index]
+port_label VSS m4 [expr {$pd_x0 + 2.0}] [expr {$pd_y_low - 0.95}] [incr index]
+foreach {name x y} [list trk [expr {$pu_x0 + 2.0}] [expr {$pu_y_high - 3.66}] \
+        nw [expr {$well_inset + 1.0}] [expr {$nw_ring_bottom + 0.12}]] {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c m1
+}
+
+# OUTPUT
+select top cell
+puts "bvp_output_stage: [box values] um"
+writeall force
+gds write bvp_output_stage.gds
+quit -noprompt
