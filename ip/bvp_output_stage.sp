@@ -68,11 +68,4 @@ xsense_sink sense_load bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=
 xbias_p bias VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 to 1.1 uA of reference over the corners
 xbias_n bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrors about 1/35 into xsense_sink
 
-* ESTIMATED WIRE LOADS
-cwire_trk trk VSS 30f $ trk runs the length of the pull-up row
-cwire_hold trk_hold VSS 10f
-cwire_detect detect VSS 3f
-cwire_detect_load detect_load VSS 2f
-cwire_sense sense VSS 3f
-
 .ends bvp_output_stage

@@ -448,11 +448,11 @@ box values 0 0 0 0
 # Metal 1 runs along every ring edge except where the pull-up mid nodes cross on metal 1.
 proc ring_metal {x1 y1 x2 y2} {
     if {$y1 == $y2} {
-        rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
-        rect m1 [expr {$x1 + 0.2}] [expr {$y1 - 0.145}] [expr {$x2 - 0.2}] [expr {$y1 + 0.145}]
+        if {$x2 - $x1 > 0.8} { rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}] }
+        rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y1 + 0.145}]
     } else {
         rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
-        rect m1 [expr {$x1 - 0.145}] [expr {$y1 + 0.2}] [expr {$x1 + 0.145}] [expr {$y2 - 0.2}]
+        rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x1 + 0.145}] [expr {$y2 + 0.145}]
     }
 }
 
