@@ -14,7 +14,6 @@ set devices {
     {xreturn_band   pfet_01v8      1     0.5   1   trk         sense       trk_return  nw   lower}
     {xtrk_pull_top  nfet_01v8      100   0.18  20  trk         VDD         trk_pull    VSS  upper}
     {xtrk_pull_bot  nfet_01v8      100   0.15  20  trk_pull    trk_hold    VSS         VSS  upper}
-    {xsense_sink    nfet_01v8      0.42  16    1   sense_load  bias        VSS         VSS  lower}
     {xsense_top     nfet_01v8      0.42  0.5   1   sense       VDD         sense_load  VSS  lower}
     {xbias_n        nfet_01v8      2     0.5   1   bias        bias        VSS         VSS  lower}
     {xdetect_top    nfet_01v8      0.42  2     1   detect      VDD         detect_load VSS  lower}
@@ -24,6 +23,7 @@ set devices {
     {xhold_na       nfet_01v8      0.84  0.15  1   trk_hold_b  TXEN        hold_stack  VSS  lower}
     {xhold_nb       nfet_01v8      0.84  0.15  1   hold_stack  clear       VSS         VSS  lower}
     {xhold_n        nfet_01v8      2     0.15  1   trk_hold    trk_hold_b  VSS         VSS  lower}
+    {xsense_sink    nfet_01v8      0.42  16    1   sense_load  bias        VSS         VSS  lower}
     {xreturn_rx     pfet_01v8      2     0.15  1   trk_return  TXEN        VDD         VDD  lower}
     {xkeep          pfet_01v8      0.42  2     1   detect_low  clear       VDD         VDD  lower}
     {xclear_p       pfet_01v8      0.42  0.15  1   clear       detect_low  VDD         VDD  lower}
@@ -328,8 +328,13 @@ column nw trk [lindex $gutter 0]
 column nw PAD [lindex $gutter 1]
 column VDD TXEN $edge_left
 
-# Nets that reach more than one band, or a ring, get a metal-4 trunk right of the devices.
-set anchors [dict create VSS N nw nw VDD VDD]
+# Supply nets end on the left edge of a ring in the same band: VSS on the p+ ring of every band, nw and
+# VDD on the n+ ring of their own well. Nets that reach another band otherwise get a metal-4 trunk right
+# of the devices.
+set anchors [dict create N,VSS 0 nw,VSS 0 VDD,VSS 0 nw,nw $well_inset VDD,VDD $well_inset]
+dict for {key x} $anchors {
+    if {[dict exists $columns $key]} { dict lappend columns $key $x }
+}
 set trunked {}
 set net_bands [dict create]
 dict for {key value} $columns {
@@ -337,16 +342,34 @@ dict for {key value} $columns {
     dict lappend net_bands $net $band
 }
 dict for {net bands} $net_bands {
-    if {[llength $bands] > 1 || [dict exists $anchors $net]} { lappend trunked $net }
+    set loose 0
+    foreach band $bands { if {![dict exists $anchors $band,$net]} { incr loose } }
+    if {[llength $bands] > 1 && $loose > 0} { lappend trunked $net }
 }
 set trunked [lsort $trunked]
+
+# A trunk may pass over devices on metal 4. It needs room only where it drops into a channel, clear of
+# every stub column of that band, and it stays right of the supply and pad straps.
 set trunk_x [dict create]
-set x [expr {$small_end + 1.0}]
+set right_end $small_end
 foreach net $trunked {
+    set x [expr {$leg_end + 0.5}]
+    while 1 {
+        set clash 0
+        foreach band [dict get $net_bands $net] {
+            dict for {key xs} $columns {
+                if {![string match $band,* $key]} continue
+                foreach column $xs { if {abs($column - $x) < 0.75} { set clash 1 } }
+            }
+        }
+        dict for {other column} $trunk_x { if {abs($column - $x) < 0.8} { set clash 1 } }
+        if {!$clash} break
+        set x [expr {$x + 0.05}]
+    }
     dict set trunk_x $net $x
-    set x [expr {$x + 0.9}]
+    set right_end [expr {max($right_end, $x)}]
 }
-set inner_right [expr {$x + 0.1}]
+set inner_right [expr {$right_end + 1.0}]
 set ring_right [expr {$inner_right + $well_inset}]
 
 set slots [dict create]
@@ -760,13 +783,13 @@ dict for {key xs} $reach {
     lassign [split $key ,] band net
     if {$key eq "VDD,TXEN" || $net in [dict get $leg_nets $band]} { lappend xs $edge_left }
     if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
+    if {[dict exists $anchors $key]} { lappend xs [dict get $anchors $key] }
     set yt [slot_y $band $net]
     rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.14}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.14}]
 }
 
 # TRUNKS
-set ring_y [dict create VSS $bottom nw $nw_ring_bottom VDD $vdd_ring_bottom]
 foreach net $trunked {
     set x [dict get $trunk_x $net]
     set ys {}
@@ -777,16 +800,14 @@ foreach net $trunked {
         via3_at $x $yt
         lappend ys $yt
     }
-    if {[dict exists $ring_y $net]} {
-        set yr [dict get $ring_y $net]
-        via1_at $x $yr
-        square m2 $x $yr 0.185
-        via2_at $x $yr
-        via3_at $x $yr
-        lappend ys $yr
-    }
     rect m4 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
         [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+dict for {key x} $anchors {
+    if {![dict exists $reach $key]} continue
+    lassign [split $key ,] band net
+    via1_at $x [slot_y $band $net]
 }
 
 # LABELS
