@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/badvoltpad.toml
 CORNER ?= tt_1v80_25c
 

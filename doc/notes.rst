@@ -79,6 +79,48 @@ Receiver
   the pad low. The switch is now 0.7 um long and the output inverter
   0.25 um long.
 
+Output stage layout
+-------------------
+
+These failures were met while layout/bvp_output_stage.tcl was written.
+They are layout failures, so no corner applies. Each was shown by
+``signoff extract signoff/bvp_output_stage.toml bvp_output_stage`` or by
+``signoff run signoff/bvp_output_stage.toml --only drc,lvs``, and each
+entry gives what that run reported before the fix. Both pass after them.
+
+- The kit's ring procedures (``sky130::subconn_guard_draw`` and
+  ``sky130::nwell_draw``) measure the cursor box in internal units. Called
+  with the units set to microns, they refused every ring ("Substrate guard
+  ring width must be at least 0.6um") and drew no n-well, so each PMOS
+  body came out as its own net and LVS found 61 nets against 38. The
+  script now switches to internal units around each call.
+- A dummy finger with only its source and drain shorted stays in the LVS
+  netlist, because a device is dropped only when its gate, source and
+  drain share one net. LVS counted 25 nfet_01v8 against 21 and 24
+  pfet_01v8 against 20. Each dummy gate is now tied by a short metal-1
+  bridge to the mid node on both sides of it.
+- The TXEN track of the pull-down channel was extended to the left edge
+  like the port's own track in the pull-up channel, and it ran through
+  the slot of NGATE4, so LVS reported NGATE4 and TXEN shorted. Only the
+  pull-up channel's TXEN track reaches the port edge now.
+- Ring edges that meet at a corner or a shared edge left metal-1 notches
+  narrower than 0.14 um. DRC reported 42 m1.2 errors in KLayout and 79
+  met1.2 errors in Magic, all at ring corners. Each ring edge's metal 1
+  now runs over the full corner.
+- With the poly contact on one edge only (``topc 0``), the generator
+  centres the cell on its outline rather than on the diffusion, so the
+  strips sit off the placement point by 0.155 um for an nfet_01v8. Every
+  device is drawn with contacts on both edges, which keeps the diffusion
+  centred, and only the edge facing the channel is wired.
+- With the stage extracted, the receive fall leaves TRK further above
+  the pad. The nwell bench at tt_1v80_25c gives trk_over_pad_v = 2.102 V
+  on the extracted stage against 1.941 V on the schematic, which no longer
+  carries wire loads. TRK has 72 fF of extracted wiring against the 30 fF
+  estimate, mostly to nw (17 fF, the contact bars of the trk-gated row),
+  to trk_pull (17 fF, the strip bars of the TRK pull-down) and to PAD
+  (10 fF). The row trk_after_fall already stood in signoff/pending, and no
+  layout change was made for it.
+
 Benches
 -------
 

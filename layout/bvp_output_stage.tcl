@@ -38,6 +38,8 @@ set devices {
 # neighbouring legs share a source diffusion, and a dummy finger closes each end.
 set pulldown_legs {{0 29} {4 8} {3 4} {2 2} {1 1}}
 set pullup_legs {{0 27} {4 8} {3 4} {2 2} {1 1}}
+set pulldown_finger 1.5
+set pullup_finger 6.5
 
 # GEOMETRY HELPERS
 # Coordinates are in um on Magic's 5 nm grid.
@@ -151,27 +153,18 @@ proc pin {band net kind x y} {
     dict lappend pins $band [list $net $kind [grid $x] [grid $y]]
 }
 
-# DEVICES
-# Every cell is generated before units change, because the generators draw in internal units.
-set cells [dict create]
-foreach device $devices {
-    lassign $device name model w l nf
-    dict set cells $name [make_device $model $w $l $nf]
-}
-set pd_low_cell [make_device nfet_01v8 [expr {1.5 * 46}] 0.15 46]
-set pd_high_cell [make_device nfet_01v8 [expr {1.5 * 46}] 0.18 46]
-set pu_low_cell [make_device pfet_01v8 [expr {6.5 * 44}] 0.15 44]
-set pu_high_cell [make_device pfet_01v8 [expr {6.5 * 44}] 0.18 44]
-
-
 # LEG MAP
 # Finger f lies between diffusions f and f + 1. Odd diffusions are leg mid nodes, even ones the rail
 # (VSS or VDD on the gated row, PAD on the row at the pad), and the two outer diffusions join the end legs'
-# mid nodes, so the dummy fingers have source and drain shorted.
+# mid nodes. Legs between the ends must have an even finger count to start and end on the rail.
 proc leg_map {legs} {
     set owner {dummy}
+    set index 0
     foreach leg $legs {
         lassign $leg id count
+        set odd [expr {$index == 0 || $index == [llength $legs] - 1}]
+        if {$count % 2 != $odd} { error "leg $id has $count fingers, which leaves a mid node on a shared diffusion" }
+        incr index
         for {set k 0} {$k < $count} {incr k} { lappend owner $id }
     }
     lappend owner dummy
@@ -231,12 +224,32 @@ proc leg_span {map id x0} {
     return [list [strip_x $x0 [lindex $ks 0]] [strip_x $x0 [lindex $ks end]]]
 }
 
-# FLOORPLAN IN X
-# The pre-driver is on the left, where the leg gates and TXEN enter on metal 2.
+# DEVICES
+# Every cell is generated before units change, because the generators draw in internal units.
+set cells [dict create]
+foreach device $devices {
+    lassign $device name model w l nf drain gate source bulk placement
+    set kind [expr {$bulk eq "VSS" ? "nfet" : "pfet"}]
+    if {$bulk ni {VSS nw VDD} || ![string match $kind* $model] || $placement ni {upper lower}} {
+        error "$name: a $model with bulk $bulk in row $placement has no place in this floorplan"
+    }
+    if {$nf > 1 && double($w) / $nf < 0.78} { error "$name: fingers under 0.78 um leave no room for two strip bars" }
+    dict set cells $name [make_device $model $w $l $nf]
+}
 set pd_map [leg_map $pulldown_legs]
 set pu_map [leg_map $pullup_legs]
+set nf [dict get $pd_map nf]
+set pd_low_cell [make_device nfet_01v8 [expr {$pulldown_finger * $nf}] 0.15 $nf]
+set pd_high_cell [make_device nfet_01v8 [expr {$pulldown_finger * $nf}] 0.18 $nf]
+set nf [dict get $pu_map nf]
+set pu_low_cell [make_device pfet_01v8 [expr {$pullup_finger * $nf}] 0.15 $nf]
+set pu_high_cell [make_device pfet_01v8 [expr {$pullup_finger * $nf}] 0.18 $nf]
+
+
+# FLOORPLAN IN X
+# The pre-driver is on the left, where the leg gates and TXEN enter on metal 2.
 set pd_x0 2.52
-set pu_x0 3.0
+set pu_x0 [expr {$pd_x0 + 0.24 * ([dict get $pd_map nf] - [dict get $pu_map nf])}]
 set pd_x1 [strip_x $pd_x0 [dict get $pd_map nf]]
 set pu_x1 [strip_x $pu_x0 [dict get $pu_map nf]]
 set edge_left -0.6
@@ -514,7 +527,7 @@ set yl $pd_y_low
 set yh $pd_y_high
 place $pd_low_cell pd_low [expr {($pd_x0 + $pd_x1) / 2.0}] $yl
 place $pd_high_cell pd_high [expr {($pd_x0 + $pd_x1) / 2.0}] $yh
-set pd_shape [dict create finger 1.5 reach 0.275 pad 0.33]
+set pd_shape [dict create finger $pulldown_finger reach 0.275 pad 0.33]
 
 for {set k 0} {$k <= $nf} {incr k} {
     set x [strip_x $pd_x0 $k]
@@ -621,7 +634,7 @@ set yv2 $pu_y_low
 set yw $pu_y_high
 place $pu_low_cell pu_low [expr {($pu_x0 + $pu_x1) / 2.0}] $yv2
 place $pu_high_cell pu_high [expr {($pu_x0 + $pu_x1) / 2.0}] $yw
-set pu_shape [dict create finger 6.5 reach 0.32 pad 0.33]
+set pu_shape [dict create finger $pullup_finger reach 0.32 pad 0.33]
 
 for {set k 0} {$k <= $nf} {incr k} {
     set x [strip_x $pu_x0 $k]

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-# Layers drawn, as (GDS layer, datatype); the rest stay hidden so the picture stays legible.
+# Wells, diffusion, implants, poly, contacts and metal 1 to 4 as (GDS layer, datatype); the rest stay
+# hidden so the picture stays legible.
 SHOWN = {(64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20),
          (93, 44), (94, 20), (95, 20)}
 

@@ -84,6 +84,7 @@ Everything that is not met, and every part that is not built yet, is listed with
 | path | contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, and the top level |
+| layout/ | the Magic Tcl script that draws the output stage |
 | benches/ | ngspice decks, one a bench; the block benches end in `_block` |
 | tools/ | the transmit and trim command benches and the post steps of the stress, nwell and recovery benches |
 | tests/ | pytest tests of those tools; inputs in tests/cases |
@@ -92,10 +93,12 @@ Everything that is not met, and every part that is not built yet, is listed with
 
 ## Tools and commands
 
-The project needs ngspice, the SKY130 PDK (sky130A under `$PDK_ROOT`), Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs ngspice, Magic, the SKY130 PDK (sky130A under `$PDK_ROOT`), Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
+| `make layout` | runs layout/bvp_output_stage.tcl in Magic and writes build/layout/bvp_output_stage.gds |
+| `make picture` | redraws doc/bvp_output_stage.png from that GDS with tools/layout_png.py (needs the klayout module) |
 | `make typical` | the function bench of the whole macro at the typical corner |
 | `make test` | the pytest tests of the tools |
 | `make signoff` | `signoff run signoff/badvoltpad.toml`, every bench at every corner |
