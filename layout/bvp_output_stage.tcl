@@ -1,7 +1,7 @@
 # SMALL DEVICES
-# One row per device of ip/bvp_output_stage.sp outside the legs. The bulk picks the band (VSS: pull-down,
-# nw: dynamic well, VDD: pull-up well) and the placement picks the row on either side of the band's channel.
-# Devices fill their row left to right in table order. Sizes are the schematic's (w is the total width).
+# Every device of ip/bvp_output_stage.sp outside the legs, sized as in the schematic (w is the total width).
+# The bulk picks the band (VSS pull-down, nw dynamic well, VDD pull-up well) and the placement the row on
+# either side of that band's channel. Each row fills left to right in table order.
 set devices {
     {xlift          pfet_01v8_lvt  10    1     2   trk         VDD         PAD         nw   upper}
     {xnw_pad        pfet_01v8_lvt  40    1     8   nw          VDD         PAD         nw   upper}
@@ -77,7 +77,7 @@ proc via3_at {x y} {
     square m4 $x $y 0.2
 }
 
-# Contact stack from a pin's own layer up to metal 3.
+# Stack up to metal 3
 proc stack_at {kind x y} {
     if {$kind eq "li"} { mcon_at $x $y }
     if {$kind in {li m1}} {
@@ -110,7 +110,7 @@ proc device_shape {model w l nf} {
     return [dict create finger $finger strips $strips gates $gates reach $reach pad $pad alternate $alternate]
 }
 
-# Fingers whose poly contact is on the top (1) or bottom (-1) edge of the diffusion.
+# Fingers contacted on one edge (1 top, -1 bottom)
 proc contacted {shape side} {
     set result {}
     set index 0
@@ -132,7 +132,7 @@ proc place {cell name x y} {
     identify $name
 }
 
-# Poly contacts of one edge joined by local interconnect, widened away from the diffusion by depth.
+# Gate contacts of one edge joined on local interconnect
 proc gate_bar {shape cx cy side gates depth {left {}} {right {}}} {
     set half [expr {[dict get $shape pad] / 2.0}]
     set y0 [expr {$cy + $side * ([dict get $shape finger] / 2.0 + [dict get $shape reach] - 0.085)}]
@@ -186,11 +186,11 @@ proc leg_map {legs} {
     return [dict create owner $owner mids $mids nf $nf]
 }
 
-# Diffusion x positions of a row whose leftmost strip is at x0.
+# Strip and gate centres along a leg row
 proc strip_x {x0 k} { return [expr {$x0 + 0.48 * $k}] }
 proc gate_x {x0 f} { return [expr {$x0 + 0.48 * $f + 0.24}] }
 
-# Fingers of one leg with their poly contact on the top (odd f) or bottom (even f) edge.
+# Fingers of one leg contacted on one edge
 proc leg_fingers {map id side} {
     set result {}
     set f 0
@@ -201,7 +201,7 @@ proc leg_fingers {map id side} {
     return $result
 }
 
-# Rail diffusion for a leg's gate stack: the one nearest the middle of its contacted fingers.
+# Rail column for a leg's gate stack
 proc stack_column {map id fingers} {
     set middle [expr {([lindex $fingers 0] + [lindex $fingers end] + 1) / 2.0}]
     set best {}
@@ -262,7 +262,7 @@ set row_start [dict create N,upper $small_start N,lower 1.0 nw,upper $small_star
 set leg_row [dict create N upper nw upper VDD lower]
 set band_of [dict create VSS N nw nw VDD VDD]
 
-# Stub columns of a device placed with its leftmost strip at x.
+# Stub columns of a device with its first strip at x
 proc device_columns {shape x} {
     set strips [dict get $shape strips]
     set shift [expr {$x - [lindex $strips 0]}]
@@ -495,6 +495,7 @@ proc ring_metal {x1 y1 x2 y2} {
 proc ring {kind x1 y1 x2 y2 {open_edges {}}} {
     global pu_x0 pu_x1
     box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    # The kit's ring procedures read the box in internal units and draw nothing in microns.
     units internal
     if {$kind eq "p"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
     units microns
@@ -517,11 +518,9 @@ ring n $well_inset $nw_ring_bottom $inner_right $nw_ring_top [list $nw_ring_top]
 ring n $well_inset $vdd_ring_bottom $inner_right $vdd_ring_top [list $vdd_ring_bottom]
 
 # PULL-DOWN ROWS
-# The gated row (L 0.15) sits at yl over the VSS side, the row gated at VDD (L 0.18) at yh over the pad
-# side. Each mid node runs straight up on metal 1 from one row's strip to the other's, and a metal-2 bar
-# over the gated row joins a leg's columns. Gate contacts alternate between the finger ends, so every
-# gate is joined on both edges: NGATE through metal-1 drops below and a metal-3 stub from between the
-# rows, the VDD gates through local interconnect around the row ends.
+# NGATE row (L 0.15) at yl, VDD-gated row (L 0.18) at yh. Mid nodes run straight up on metal 1 between the
+# rows, joined per leg on metal 2 over the NGATE row. Gate contacts alternate between the finger ends, so
+# each NGATE is fed on both edges: metal-1 drops below the row and a metal-3 stub from between the rows.
 set nf [dict get $pd_map nf]
 set yl $pd_y_low
 set yh $pd_y_high
@@ -612,7 +611,7 @@ rect m1 [expr {$pd_x0 - 0.65}] [expr {$yh + 1.1}] [expr {$last - 0.35}] [expr {$
 rect mcon [expr {$pd_x0 - 0.55}] [expr {$yh + 1.19}] [expr {$last - 0.45}] [expr {$yh + 1.36}]
 pin N VDD li $vdd_tap $yh
 
-# VSS strap on metal 4 over the gated row, fed from the VSS bar between the gate stubs
+# VSS strap clear of the gate stubs
 set yv [expr {$yl - 0.45}]
 for {set k 4} {$k < $nf - 1} {incr k 4} {
     set x [strip_x $pd_x0 $k]
@@ -626,9 +625,8 @@ via1_at 0 $yv
 rect m4 1.0 [expr {$yl - 1.05}] [expr {$pd_x1 - 0.5}] [expr {$yl + 0.15}]
 
 # PULL-UP ROWS
-# The gated row (L 0.15, VDD well) sits at yv2, the row gated by trk (L 0.18, dynamic well) at yw. Mid
-# nodes run on metal 1 from one row to the other across both wells' rings and the p+ ring between them.
-# PGATE reaches its leg through metal-1 drops above the gated row and metal-3 stubs from below it.
+# PGATE row (L 0.15, VDD well) at yv2, trk row (L 0.18, dynamic well) at yw. Mid nodes cross both wells'
+# rings and the p+ ring between them on metal 1, so those ring edges carry local interconnect only there.
 set nf [dict get $pu_map nf]
 set yv2 $pu_y_low
 set yw $pu_y_high
@@ -692,7 +690,7 @@ rect mcon [expr {$first + 0.08}] [expr {$yw - 3.87}] [expr {$pu_x1 + 0.5}] [expr
 pin nw trk m1 [lindex $gutter 0] [expr {$yw - 3.785}]
 pin nw PAD m2 [lindex $gutter 1] $yw
 
-# VDD strap on metal 4 over the gated row, fed from the VDD bar between the gate stubs
+# VDD strap clear of the gate stubs
 set yd [expr {$yv2 + 1.75}]
 for {set k 4} {$k < $nf - 1} {incr k 4} {
     set x [strip_x $pu_x0 $k]
@@ -705,7 +703,7 @@ for {set k 4} {$k < $nf - 1} {incr k 4} {
 via1_at $well_inset $yd
 rect m4 [expr {$pu_x0 + 0.5}] [expr {$yv2 + 0.6}] [expr {$pu_x1 - 0.5}] [expr {$yv2 + 2.9}]
 
-# PAD straps on metal 4 from the trk-gated row down to the pad-side pull-down row
+# PAD straps, 8 um of metal 4 for about 45 mA
 foreach x {5.0 10.0 15.0 20.0} {
     rect via2 [expr {$x - 0.9}] [expr {$yw - 1.2}] [expr {$x + 0.9}] [expr {$yw + 1.2}]
     rect m3 [expr {$x - 1.0}] [expr {$yw - 1.3}] [expr {$x + 1.0}] [expr {$yw + 1.3}]
@@ -773,8 +771,8 @@ foreach device $devices {
 }
 
 # STUBS AND TRACKS
-dict for {band list} $pins {
-    foreach entry $list {
+dict for {band entries} $pins {
+    foreach entry $entries {
         lassign $entry net kind x y
         set yt [slot_y $band $net]
         dict lappend reach $band,$net $x
@@ -824,7 +822,7 @@ dict for {key x} $anchors {
 }
 
 # LABELS
-# Ports in the schematic's order, then the inner nets that benches probe.
+# Ports in the schematic's order, then the inner nets that benches probe
 proc port_label {name layer x y index} {
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     label $name c $layer
