@@ -30,23 +30,34 @@ xpu_up4 PAD trk pu_mid4 nw sky130_fd_pr__pfet_01v8 w=52 l=0.18 nf=8 ad=7.54 as=9
 xlift trk VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ L of 1 keeps its leak to a low pad near 5 nA/um at fast and 85 C
 xtrk_pull_top trk VDD trk_pull VSS sky130_fd_pr__nfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ about 20 ohm with the bottom device, holds trk under 0.1 V on a code 15 edge
 xtrk_pull_bot trk_pull trk_hold VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-xreturn_pad trk PAD trk_return nw sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so it still holds trk at VDD with the pad 0.1 V below VDD at fast and 85 C
-xreturn_band trk sense trk_return nw sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds trk at VDD while the pad is within a threshold of VDD
-xreturn_rx trk_return TXEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The return devices discharge about 0.6 pF of trk as the pad falls 3.63 V in 1 ns, and lift trk from 0 to VDD
+* within 5 ns of OE falling with the pad left at VDD.
+xreturn_pad trk PAD trk_return nw sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* xreturn_band has a well of its own tied to trk. Its gate stays at 0 while nw follows the pad up to VDD + 0.55 V at
+* slow and -40 C, which a bulk on nw would put across the oxide; trk sits at VDD there.
+xreturn_band trk sense trk_return trk sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreturn_rx trk_return TXEN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * N-WELL BIAS
-xnw_vdd nw PAD VDD nw sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so it still ties nw to VDD with the pad 0.1 V below VDD at fast and 85 C
+xnw_vdd nw PAD VDD nw sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 24 times xfollow_up, so it still ties nw when the follower takes over
 xnw_pad nw VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ wide for the tie just above the band, long for its leak to a low pad
 xnw_trk nw trk VDD nw sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ sinks the impact ionization current of the upper devices on transmit edges
-* Ties nw to VDD while sense is low, which covers the pad from VDD - |Vtp| up to sense's trip.
-xnw_band nw sense VDD nw sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnw_follow nw follow PAD nw sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* PAD FOLLOWER
+* follow sits one PMOS threshold below the pad once the pad is within an lvt threshold of VDD, so xnw_follow ties nw to
+* the pad through the band where neither xnw_vdd nor xnw_pad conducts. Below that, xfollow_up holds follow at VDD.
+xfollow follow follow PAD nw sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so xnw_follow carries many times the sink current
+xfollow_up follow PAD VDD nw sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ also returns follow to VDD when the pad falls
+xfollow_top follow VDD follow_load VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfollow_sink follow_load bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PAD-HIGH DETECTOR
 * In transmit the load holds detect at 0 up to a few hundred mV above VDD, so trk_hold stays high. With the pad stiff at 3.63 V,
 * detect wins and trk_hold releases trk to the lifter. Nothing from trk feeds back into the flag.
 xdetect detect VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips between VDD + 0.33 V and VDD + 0.74 V over the corners
 xdetect_top detect VDD detect_load VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the load to tens of uA, which clears detect inside the 10 ns enable time
-xdetect_bot detect_load TXEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, so its gate charge does not kick detect_load above the pad when TXEN rises
+xdetect_bot detect_load TXEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum length, so its gate charge kicks detect_load least when TXEN moves
 xblock detect VDD detect_low VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkeep detect_low clear VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts detect_low to VDD, so xclear_p carries no current in receive
 xclear_p clear detect_low VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -59,14 +70,16 @@ xhold_p trk_hold trk_hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1
 xhold_n trk_hold trk_hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RECEIVE BAND SENSE
-* sense rises to the pad once it is a little above VDD and stays at 0 below, for xnw_band and xreturn_band.
-* The sink current is all that flows from a 3.63 V pad here (about 30 nA at fast and 85 C).
-xsense sense VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short and wide, so it trips below VDD + 0.3 V at slow and -40 C
+* sense rises to the pad once the pad is a little above VDD and stays at 0 below, for xreturn_band.
+* xsense is drawn like the lifter (lvt, L of 1), so it trips where the lifter starts to conduct at every corner,
+* and its leak with the pad at VDD stays under a third of the sink at fast and 85 C.
+xsense sense VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_fast sense VDD PAD nw sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts sense with a fast pad edge, so xreturn_band lets go before trk has to follow
 xsense_top sense VDD sense_load VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense_sink sense_load bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * L of 16 rather than 20, because the kit's nfet model returns NaN at L of 20 with Vds of 0 at slow and -40 C.
 xbias_p bias VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 to 1.1 uA of reference over the corners
-xbias_n bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrors about 1/35 into xsense_sink
+xbias_n bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrors about 1/35 into each sink
 
 * ESTIMATED WIRE LOADS
 cwire_trk trk VSS 30f $ trk runs the length of the pull-up row
@@ -74,5 +87,6 @@ cwire_hold trk_hold VSS 10f
 cwire_detect detect VSS 3f
 cwire_detect_load detect_load VSS 2f
 cwire_sense sense VSS 3f
+cwire_follow follow VSS 3f
 
 .ends bvp_output_stage

@@ -1,0 +1,69 @@
+badvoltpad gate tracking after OE falls with the pad high
+.include ../ip/badvoltpad.sp
+
+.param pu_code=6 pd_code=8
+.param pu0='pu_code-2*floor(pu_code/2)' pu1='floor(pu_code/2)-2*floor(pu_code/4)'
+.param pu2='floor(pu_code/4)-2*floor(pu_code/8)' pu3='floor(pu_code/8)-2*floor(pu_code/16)'
+.param pd0='pd_code-2*floor(pd_code/2)' pd1='floor(pd_code/2)-2*floor(pd_code/4)'
+.param pd2='floor(pd_code/4)-2*floor(pd_code/8)' pd3='floor(pd_code/8)-2*floor(pd_code/16)'
+
+vdd vdd 0 {vdd}
+
+* LOGIC INPUTS
+* DOUT stays high and OE falls at 10 ns, so the pad is left at VDD by its own driver
+vdout dout_src 0 {vdd}
+rdout dout_src dout 1k
+voe oe_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+roe oe_src oe 1k
+vpu0 pu0_src 0 {pu0*vdd}
+rpu0 pu0_src pu0 1k
+vpu1 pu1_src 0 {pu1*vdd}
+rpu1 pu1_src pu1 1k
+vpu2 pu2_src 0 {pu2*vdd}
+rpu2 pu2_src pu2 1k
+vpu3 pu3_src 0 {pu3*vdd}
+rpu3 pu3_src pu3 1k
+vpd0 pd0_src 0 {pd0*vdd}
+rpd0 pd0_src pd0 1k
+vpd1 pd1_src 0 {pd1*vdd}
+rpd1 pd1_src pd1 1k
+vpd2 pd2_src 0 {pd2*vdd}
+rpd2 pd2_src pd2 1k
+vpd3 pd3_src 0 {pd3*vdd}
+rpd3 pd3_src pd3 1k
+
+xdut pad dout oe pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 din vdd 0 badvoltpad
+cdin din 0 5f
+
+* PAD LOAD
+cesd pad 0 1p
+rbond pad line 0.5
+lbond line far 2n
+cfar far 0 10p
+
+* FRONT-END MODULE
+* connects at 30 ns, 20 ns after OE falls, and drives the far end from 0 to vpad_max in 1 ns
+vmodule module_src 0 pwl(0 0 30n 0 31n {vpad_max})
+rmodule module_src module_out 50
+vmodule_on module_ctl 0 pwl(0 0 30n 0 30.1n 1)
+smodule module_out far module_ctl 0 bench_switch
+.model bench_switch sw vt=0.5 vh=0.1 ron=0.05 roff=1e12
+
+* Gear integration, because trapezoidal steps ring on nodes that only junctions load
+.options method=gear
+
+.control
+set num_threads=1
+set filetype=ascii
+* 10 ps steps, because the leg mid nodes spike for about 50 ps when PGATE rises
+tran 10p 60n 0 10p
+meas tran vdd_level find v(vdd) at=5n
+let half = vdd_level/2
+let trk_level = vdd_level - 0.2
+meas tran trk_release_s trig v(oe) val=$&half fall=1 targ v(xdut.xoutput.trk) val=$&trk_level rise=1
+let trk_release_ns = trk_release_s*1e9
+print trk_release_ns
+linearize
+write release.raw
+.endc
+.end
