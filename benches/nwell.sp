@@ -77,16 +77,18 @@ linearize
 write nwell_receive_10n.raw
 
 * TRANSMIT HIGH
+* Steps of 0.05 us, because the detector snaps at its trip and a 0.2 us Gear step overshoots the NAND's
+* stack node to 3.5 V at fast and 85 C, where 20 ns steps give 1.67 V.
 alterparam oe_on=1
 alterparam dout_on=1
 alterparam inject=0
 reset
-tran 1u 363u 0 0.2u
+tran 1u 363u 0 0.05u
 linearize
 write nwell_transmit_high_0.raw
 alterparam inject=10n
 reset
-tran 1u 363u 0 0.2u
+tran 1u 363u 0 0.05u
 linearize
 write nwell_transmit_high_10n.raw
 
@@ -94,12 +96,12 @@ write nwell_transmit_high_10n.raw
 alterparam dout_on=0
 alterparam inject=0
 reset
-tran 1u 363u 0 0.2u
+tran 1u 363u 0 0.05u
 linearize
 write nwell_transmit_low_0.raw
 alterparam inject=10n
 reset
-tran 1u 363u 0 0.2u
+tran 1u 363u 0 0.05u
 linearize
 write nwell_transmit_low_10n.raw
 .endc

@@ -118,7 +118,7 @@ foreach k 1 2 3 4 5
   end
   op
   set case = $cases[$k]
-  let gate = vector(30)*0
+  let gate = vector(33)*0
   foreach copy a b
     let p = v(pad_{$copy})
     let t = v(xstress_{$copy}.trk)
@@ -126,7 +126,8 @@ foreach k 1 2 3 4 5
     let s = v(xstress_{$copy}.sense)
     let d = v(xstress_{$copy}.detect)
     let r = v(xstress_{$copy}.trk_return)
-    let g = vector(30)*0
+    let f = v(xstress_{$copy}.follow)
+    let g = vector(33)*0
     let g[0] = abs(p - supply)
     let g[1] = abs(t - supply)
     let g[2] = abs(n - supply)
@@ -157,17 +158,21 @@ foreach k 1 2 3 4 5
     let g[27] = abs(supply - v(xstress_{$copy}.sense_load))
     let g[28] = abs(supply - v(xstress_{$copy}.detect_low))
     let g[29] = abs(supply - v(xstress_{$copy}.trk_pull))
+    let g[30] = abs(f - p)
+    let g[31] = abs(f - n)
+    let g[32] = abs(supply - f)
     if vecmax(g) > vecmax(gate)
       let gate = g
     end
   end
-  let diff = vector(6)*0
+  let diff = vector(7)*0
   let diff[0] = abs(v(xstress_a.trk) - v(xstress_b.trk))
   let diff[1] = abs(v(xstress_a.nw) - v(xstress_b.nw))
   let diff[2] = abs(v(xstress_a.clear) - v(xstress_b.clear))
   let diff[3] = abs(v(xstress_a.sense) - v(xstress_b.sense))
   let diff[4] = abs(v(xstress_a.detect) - v(xstress_b.detect))
   let diff[5] = abs(i(vpad_a) - 2*i(vpad_b))*1e3
+  let diff[6] = abs(v(xstress_a.follow) - v(xstress_b.follow))
   let case_max = vecmax(gate)
   let case_diff = vecmax(diff)
   echo "gate_max_{$case}_v = $&case_max"

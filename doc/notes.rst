@@ -99,3 +99,114 @@ Benches
   pad settled at a level set by the driver and the two probe sweeps did not
   line up. The DC sweeps now hold the pad stiffly, and only the receive
   fall goes through 50 ohm.
+
+Gate tracking and n-well bias, second cut
+-----------------------------------------
+
+The entries below come from the rework of the output stage's gate
+tracking, n-well bias, pad-high detector and band sense. Their figures
+come from ``signoff sim signoff/badvoltpad.toml BENCH --corner CORNER
+--samples 0`` runs of that netlist. Where an entry says "lab deck", the
+figure comes from ngspice run by hand on the same block netlists with the
+corner's model files, which is how the intermediate sizes were tried.
+
+Row attempts
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 42 10 10 10
+
+   * - Row
+     - Attempt
+     - Change
+     - tt_1v80_25c
+     - ss_1v62_m40c
+     - ff_1v98_85c
+   * - nwell_tie (at most 1 Mohm)
+     - first
+     - NW tied to VDD while the band sense is low, to the pad through a
+       40/1 lvt PMOS gated at VDD
+     - 6.94
+     - 6.8
+     - 1.65
+   * - nwell_tie
+     - second, met
+     - pad follower: node follow sits one PMOS threshold below the pad
+       once xfollow_up lets go, about an lvt threshold below VDD, and
+       xnw_follow ties NW to the pad from there up; xnw_band removed
+     - 0.330
+     - 0.382
+     - 0.234
+   * - trk_after_fall (at most 2.05 V)
+     - first
+     - 2/1 lvt PMOS gated by the pad in series with a 2/0.15 PMOS
+     - 2.062
+     - 2.018
+     - 2.118
+   * - trk_after_fall
+     - second, met
+     - 8/0.35 PMOS gated by the pad in series with an 8/0.15 PMOS
+     - 1.852
+     - 1.789
+     - 2.017
+
+TRK returns to VDD once the pad is low, so trk_after_fall can never read
+below VDD. At ff_1v98_85c the overshoot above VDD is 37 mV, and a 16 um
+return device only took it to 1.998 V (lab deck), because most of what is
+left is well charge that couples into TRK while NW settles back to VDD.
+
+Failures met
+~~~~~~~~~~~~
+
+- After OE fell with DOUT high and the pad left at VDD, TRK did not come
+  back before the module's edge 20 ns later at any corner (release bench,
+  lab deck: 27.3 ns at ff_1v98_85c, 21.6 ns at tt_1v80_25c, 22.1 ns at
+  ss_1v62_m40c, each ending on the edge). The 5/0.35 lvt sense device
+  leaks 0.97 uA with 1.8 V across it at fast and 85 C, against a 29 nA
+  sink, so sense followed the pad. The sense device is now 2/1 lvt like
+  the lifter. It leaks about 10 nA and trips where the lifter starts to
+  conduct, about VDD + 0.07 V at fast and 85 C and VDD + 0.55 V at slow
+  and -40 C.
+- With sense low, the 1/0.5 band return device still lifted TRK only from
+  0 to 0.8 V in 19 ns at tt_1v80_25c, because the upper pull-up gates are
+  inverted at that point and the pull-down's middle node hangs on TRK
+  below 1 V. The band return device is now 4/0.18, and TRK is back within
+  0.2 V of VDD after 2.9 ns at tt_1v80_25c, 4.0 ns at ss_1v62_m40c and
+  2.5 ns at ff_1v98_85c.
+- Once NW followed the pad, the band return device, gated by sense at 0
+  with its bulk on NW, saw 2.022 V gate to bulk at tt_1v80_25c (nwell
+  bench, receive, pad at 2.06 V). At slow and -40 C sense trips only at
+  VDD + 0.55 V, so this would reach about 2.17 V. A clamp in the sense
+  load (lvt 0.42/1 gated at VSS) was tried first to keep sense above
+  0.15 V. At ss_1v62_m40c the floor was 0.45 V and the TXEN edge kicked it
+  to 0.72 V, so TRK was not back before the module's edge (lab deck). The
+  clamp was dropped, and the band return device now has a well of its own
+  tied to TRK.
+- When TXEN fell, its gate charge pulled detect_load to -0.10 V, which put
+  2.083 V across xdetect_top at ff_1v98_85c (release bench, lab deck).
+  xdetect_bot is now 0.15 um long instead of 0.5 um.
+- On the module's edge at ff_1v98_85c, xreturn_rx saw 2.050 to 2.056 V
+  gate to drain (release bench, lab deck). The floating pad had drifted to
+  VDD + 0.07 V, sense was half tripped and followed the edge slowly
+  through the 2/1 lvt device, so the band return fought the lifter and
+  pushed trk_return above VDD. A 1/0.18 PMOS from the pad to sense, gated
+  at VDD, now lifts sense on fast edges. It does not conduct with the pad
+  at VDD.
+- In the nwell bench's transmit-low sweep at ff_1v98_85c, the detector
+  NAND's stack node reached 3.0 to 3.5 V at the detector's snap, which set
+  the contention band's top at 2.78 V (0.80 V over VDD, and 0.84 V on the
+  first cut). This was the 0.2 us Gear step: 0.05 us and 20 ns steps give
+  1.67 V. Moving the TXEN device to the bottom of the NAND stack was tried
+  first, but at OE fall it kicked clear to 2.09 V at ff_1v98_85c (release
+  bench), so the stack was kept and the transmit sweeps now take 0.05 us
+  steps. The band's top is now 0.56 V over VDD at tt_1v80_25c, 0.74 V at
+  ss_1v62_m40c and 0.44 V at ff_1v98_85c.
+- Open: when PGATE rises with the pad at VDD and TRK at 0, the leg's own
+  gate charge lifts its middle node about 80 mV above VDD for some 50 ps.
+  The upper pull-up PMOS then sees 2.061 V gate to source at ff_1v98_85c
+  (release bench, 10 ps steps, pu_mid3 at OE fall). The same happens on
+  every transmitted falling edge, 2.068 V on pu_mid2 in the recovery deck
+  run at 10 ps steps (lab deck), on the first cut as well as on this one.
+  The cause lies in the legs and the pre-driver's PGATE edge, not in the
+  gate-tracking devices, and it is not mended here.
