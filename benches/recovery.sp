@@ -55,7 +55,8 @@ smodule module_out far module_ctl 0 bench_switch
 .control
 set num_threads=1
 set filetype=ascii
-tran 50p 150n 0 50p
+* 10 ps steps, because the leg mid nodes and nw spike for about 50 ps on each edge
+tran 10p 150n 0 10p
 meas tran vdd_level find v(vdd) at=10n
 let half = vdd_level/2
 meas tran first_rise_s trig v(dout) val=$&half td=45n rise=1 targ v(pad) val=$&half td=45n rise=1

@@ -148,7 +148,7 @@ Gate tracking and n-well bias, second cut
 The entries below come from the rework of the output stage's gate
 tracking, n-well bias, pad-high detector and band sense. Their figures
 come from ``signoff sim signoff/badvoltpad.toml BENCH --corner CORNER
---samples 0`` runs of that netlist. Where an entry says "lab deck", the
+--samples 0`` runs of that netlist. Where an entry says "hand-run deck", the
 figure comes from ngspice run by hand on the same block netlists with the
 corner's model files, which is how the intermediate sizes were tried.
 
@@ -195,7 +195,7 @@ Row attempts
 
 TRK returns to VDD once the pad is low, so trk_after_fall can never read
 below VDD. At ff_1v98_85c the overshoot above VDD is 37 mV, and a 16 um
-return device only took it to 1.998 V (lab deck), because most of what is
+return device only took it to 1.998 V (hand-run deck), because most of what is
 left is well charge that couples into TRK while NW settles back to VDD.
 
 Failures met
@@ -203,7 +203,7 @@ Failures met
 
 - After OE fell with DOUT high and the pad left at VDD, TRK did not come
   back before the module's edge 20 ns later at any corner (release bench,
-  lab deck: 27.3 ns at ff_1v98_85c, 21.6 ns at tt_1v80_25c, 22.1 ns at
+  hand-run deck: 27.3 ns at ff_1v98_85c, 21.6 ns at tt_1v80_25c, 22.1 ns at
   ss_1v62_m40c, each ending on the edge). The 5/0.35 lvt sense device
   leaks 0.97 uA with 1.8 V across it at fast and 85 C, against a 29 nA
   sink, so sense followed the pad. The sense device is now 2/1 lvt like
@@ -222,14 +222,14 @@ Failures met
   VDD + 0.55 V, so this would reach about 2.17 V. A clamp in the sense
   load (lvt 0.42/1 gated at VSS) was tried first to keep sense above
   0.15 V. At ss_1v62_m40c the floor was 0.45 V and the TXEN edge kicked it
-  to 0.72 V, so TRK was not back before the module's edge (lab deck). The
+  to 0.72 V, so TRK was not back before the module's edge (hand-run deck). The
   clamp was dropped, and the band return device now has a well of its own
   tied to TRK.
 - When TXEN fell, its gate charge pulled detect_load to -0.10 V, which put
-  2.083 V across xdetect_top at ff_1v98_85c (release bench, lab deck).
+  2.083 V across xdetect_top at ff_1v98_85c (release bench, hand-run deck).
   xdetect_bot is now 0.15 um long instead of 0.5 um.
 - On the module's edge at ff_1v98_85c, xreturn_rx saw 2.050 to 2.056 V
-  gate to drain (release bench, lab deck). The floating pad had drifted to
+  gate to drain (release bench, hand-run deck). The floating pad had drifted to
   VDD + 0.07 V, sense was half tripped and followed the edge slowly
   through the 2/1 lvt device, so the band return fought the lifter and
   pushed trk_return above VDD. A 1/0.18 PMOS from the pad to sense, gated
@@ -244,11 +244,19 @@ Failures met
   bench), so the stack was kept and the transmit sweeps now take 0.05 us
   steps. The band's top is now 0.56 V over VDD at tt_1v80_25c, 0.74 V at
   ss_1v62_m40c and 0.44 V at ff_1v98_85c.
-- Open: when PGATE rises with the pad at VDD and TRK at 0, the leg's own
-  gate charge lifts its middle node about 80 mV above VDD for some 50 ps.
-  The upper pull-up PMOS then sees 2.061 V gate to source at ff_1v98_85c
-  (release bench, 10 ps steps, pu_mid3 at OE fall). The same happens on
-  every transmitted falling edge, 2.068 V on pu_mid2 in the recovery deck
-  run at 10 ps steps (lab deck), on the first cut as well as on this one.
-  The cause lies in the legs and the pre-driver's PGATE edge, not in the
-  gate-tracking devices, and it is not mended here.
+- When PGATE rises with the pad at VDD and TRK at 0, the leg's own
+  gate charge lifted its middle node about 80 mV above VDD for some 50 ps,
+  and the upper pull-up PMOS saw 2.061 V gate to source at ff_1v98_85c
+  (release bench, 10 ps steps, pu_mid3 at OE fall). The same spike rode
+  on every transmitted falling edge, 2.068 V on pu_mid2 in the recovery
+  bench at 10 ps steps, on the first cut too. The recovery bench had used
+  50 ps steps and did not resolve it, so it now takes 10 ps steps. The
+  pull-up chains' last PMOS was halved, so PGATE rises in about 190 ps
+  instead of 97 ps at ss_1v62_m40c, and the release figure fell to
+  2.036 V. That left the rising edge, where the pad's swing couples into
+  NW and lifted it to VDD + 84 mV under xnw_trk at 40 um, 2.053 V gate to
+  bulk on xpu_up0 (recovery bench, ff_1v98_85c). xnw_trk is now 80 um
+  wide, and the worst oxide voltage in the recovery bench outside the
+  receiver is 2.045 V at ff_1v98_85c, on a pre-driver inverter. The
+  break-before-make gaps at ff_1v98_85c fell from 92 and 86 ps to 60 and
+  45 ps (predriver_block bench) and stay positive.

@@ -41,7 +41,7 @@ xreturn_rx trk_return TXEN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.
 * N-WELL BIAS
 xnw_vdd nw PAD VDD nw sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 24 times xfollow_up, so it still ties nw when the follower takes over
 xnw_pad nw VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ wide for the tie just above the band, long for its leak to a low pad
-xnw_trk nw trk VDD nw sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ sinks the impact ionization current of the upper devices on transmit edges
+xnw_trk nw trk VDD nw sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ holds nw within 50 mV of VDD while the pad edges couple into the well, at 40 um it let nw reach VDD + 84 mV at fast
 xnw_follow nw follow PAD nw sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * PAD FOLLOWER

@@ -27,7 +27,7 @@ xpnand0_ndout PNAND0 DOUT PNAND0_A VSS sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 nf=
 xpnand0_noe PNAND0_A OE VSS VSS sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ as the DOUT device
 xpdrv0_p PDRV0 PNAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08 $ weak, delays turn-on
 xpdrv0_n PDRV0 PNAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ strong, fast release
-xpout0_p PGATE0 PDRV0 VDD VDD sky130_fd_pr__pfet_01v8 w=30.5 l=0.15 nf=8 ad=4.422 as=5.528 pd=32.82 ps=41.02 $ fan-out 3.5 into 150 fF, fast release
+xpout0_p PGATE0 PDRV0 VDD VDD sky130_fd_pr__pfet_01v8 w=15.25 l=0.15 nf=4 ad=2.211 as=3.317 pd=16.41 ps=24.62 $ half the plain fan-out width, so PGATE rises in about 190 ps and kicks the leg's mid node less
 xpout0_n PGATE0 PDRV0 VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ weak, sets the turn-on edge
 
 * leg 1, 1 unit, 20 fF
@@ -39,7 +39,7 @@ xpnand1_noe PNAND1_A OE PNAND1_B VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 a
 xpnand1_ncode PNAND1_B PU_CODE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ raised to keep this leg in step
 xpdrv1_p PDRV1 PNAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.95 l=0.15 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ weak, delays turn-on
 xpdrv1_n PDRV1 PNAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ strong, fast release
-xpout1_p PGATE1 PDRV1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 $ fan-out 2.2 into 20 fF, fast release
+xpout1_p PGATE1 PDRV1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.25 l=0.15 nf=1 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 $ fan-out 2.2 into 20 fF, slowed as leg 0
 xpout1_n PGATE1 PDRV1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ weak, sets the turn-on edge
 
 * leg 2, 2 units, 35 fF
@@ -51,7 +51,7 @@ xpnand2_noe PNAND2_A OE PNAND2_B VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 a
 xpnand2_ncode PNAND2_B PU_CODE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ raised to keep this leg in step
 xpdrv2_p PDRV2 PNAND2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.45 l=0.15 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ weak, delays turn-on
 xpdrv2_n PDRV2 PNAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ strong, fast release
-xpout2_p PGATE2 PDRV2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ fan-out 2.5 into 35 fF, fast release
+xpout2_p PGATE2 PDRV2 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fan-out 2.5 into 35 fF, slowed as leg 0
 xpout2_n PGATE2 PDRV2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ weak, sets the turn-on edge
 
 * leg 3, 4 units, 65 fF
@@ -63,7 +63,7 @@ xpnand3_noe PNAND3_A OE PNAND3_B VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 
 xpnand3_ncode PNAND3_B PU_CODE2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ raised to keep this leg in step
 xpdrv3_p PDRV3 PNAND3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ weak, delays turn-on
 xpdrv3_n PDRV3 PNAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 nf=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ strong, fast release
-xpout3_p PGATE3 PDRV3 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ fan-out 2.9 into 65 fF, fast release
+xpout3_p PGATE3 PDRV3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ fan-out 2.9 into 65 fF, slowed as leg 0
 xpout3_n PGATE3 PDRV3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, sets the turn-on edge
 
 * leg 4, 8 units, 130 fF
@@ -75,7 +75,7 @@ xpnand4_noe PNAND4_A OE PNAND4_B VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 a
 xpnand4_ncode PNAND4_B PU_CODE3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as the DOUT device
 xpdrv4_p PDRV4 PNAND4 VDD VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ weak, delays turn-on
 xpdrv4_n PDRV4 PNAND4 VSS VSS sky130_fd_pr__nfet_01v8 w=4.75 l=0.15 nf=1 ad=1.377 as=1.377 pd=10.08 ps=10.08 $ strong, fast release
-xpout4_p PGATE4 PDRV4 VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=0.15 nf=6 ad=3.842 as=5.123 pd=28.24 ps=37.65 $ fan-out 3.5 into 130 fF, fast release
+xpout4_p PGATE4 PDRV4 VDD VDD sky130_fd_pr__pfet_01v8 w=13.25 l=0.15 nf=3 ad=2.562 as=2.562 pd=18.83 ps=18.83 $ fan-out 3.5 into 130 fF, slowed as leg 0
 xpout4_n PGATE4 PDRV4 VSS VSS sky130_fd_pr__nfet_01v8 w=3.25 l=0.15 nf=1 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 $ weak, sets the turn-on edge
 
 * PULL-DOWN CHAINS
