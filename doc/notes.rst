@@ -252,11 +252,12 @@ Failures met
   bench at 10 ps steps, on the first cut too. The recovery bench had used
   50 ps steps and did not resolve it, so it now takes 10 ps steps. The
   pull-up chains' last PMOS was halved, so PGATE rises in about 190 ps
-  instead of 97 ps at ss_1v62_m40c, and the release figure fell to
+  instead of 97 ps at ss_1v62_m40c (181 ps with the final device
+  geometry), and the release figure fell to
   2.036 V. That left the rising edge, where the pad's swing couples into
   NW and lifted it to VDD + 84 mV under xnw_trk at 40 um, 2.053 V gate to
   bulk on xpu_up0 (recovery bench, ff_1v98_85c). xnw_trk is now 80 um
   wide, and the worst oxide voltage in the recovery bench outside the
   receiver is 2.045 V at ff_1v98_85c, on a pre-driver inverter. The
   break-before-make gaps at ff_1v98_85c fell from 92 and 86 ps to 60 and
-  45 ps (predriver_block bench) and stay positive.
+  54 ps (predriver_block bench), and stay positive.
