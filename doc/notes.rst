@@ -9,6 +9,12 @@ entry, made while the first cut was built on the way to commit 626a765.
 Those runs are not kept, and the figures were not rerun after the fixes
 except where an entry gives the figure after the fix.
 
+The receiver entries from the keeper rework onwards come from ``signoff sim``
+runs of the recovery, receiver, nwell and idle benches made while the keeper
+was reworked, and from a block-level deck outside the project (the receiver
+alone on the stated pad load, driven by the module's 1 ns edges, with delays
+taken from the die pad). That deck is not kept.
+
 Output stage
 ------------
 
@@ -78,6 +84,47 @@ Receiver
   high at L = 0.35 um, and minimum-length output devices leaked 52 nA with
   the pad low. The switch is now 0.7 um long and the output inverter
   0.25 um long.
+- The first cut's keeper loaded the trigger. Its three 0.42/8 um devices
+  were gated by TRIGGER and hung about 10 um² of gate on it, so every step
+  of RXI coupled into TRIGGER. TRIGGER reached 2.01 V on each received rise
+  at typical, and on the recovery bench's transmitted edges at ff, 1.98 V
+  the output inverter's gate saw 2.18 V (recovery_gate_voltage_max_v =
+  2.1801). The small load current had to charge that area, so DIN fell 12.0
+  to 13.8 ns after the pad at typical and 22.4 to 23.0 ns at ss, 1.62 V,
+  -40 C. The two inner keeper nodes floated whenever the keeper was off and
+  were pumped 0.66 to 0.82 V above VDD on each trigger edge. The keeper is
+  now one short switch gated from KEEPB, a copy of TRIGGER two inverters
+  later, in series with one always-on hvt limiter whose source is at VDD.
+- With only the keeper moved, TRIGGER still reached 2.27 V and -0.16 V at
+  ff, and DIN fell 8.4 ns after the pad at ss. The channel charge of the
+  6/0.7 um switch and of the 2/2 um input device was the cause. The switch
+  is now 0.42 um wide and the input device smaller. The hysteresis load
+  drives TRIGGER directly, where it also clamps TRIGGER at VDD, and it is
+  gated from EARLY, the output of a small inverter on TRIGGER with an lvt
+  pull-down, so it joins the falling edge before DIN moves.
+- With the switch moved to the VDD side of the falling-trip load, LOAD
+  drifted to 1.0 V while RXI was high. When it swung back, that load's
+  channel pulled TRIGGER to -0.38 V at ss and the fall took 9.2 ns. The
+  switch stays between LOAD and TRIGGER.
+- With a 1/1 um input device the falling-trip load carries only about
+  1.9 uA at ss, so the fall took 5.1 ns there, and with a 1 um wide blocker
+  RXI approached the pass level slowly and the rise took 3.2 ns. The input
+  is now 1/0.5 um with twice the load current, which keeps the trips, and
+  the blocker is 2 um wide. A 3 um blocker lifted RXI to 2.04 V at ff when
+  the pad fell from 3.63 V, because its channel draws its charge from RXI
+  as it forms. At 2 um RXI peaks at 2.024 V.
+- A 0.84/1.2 um hysteresis load coupled EARLY below ground at ff when
+  TRIGGER fell, which put up to 2.041 V across the next inverter's PMOS on
+  the recovery bench. At 0.55/0.8 um that is no longer the receiver's
+  worst. The worst is now 2.029 V, TRIGGER on a ringing transmitted rise
+  at ff.
+- A 0.35 um long switch leaked 306 nA from VDD at ff, 85 C with RXI at VDD
+  (idle bench, receiver share). At 0.5 um it leaks 27 nA.
+- The single 0.42/20 um hvt limiter lets 729 nA out of a pad held at 0.66 V
+  at ff, 85 C, and the nwell bench reads 836 nA at a pad of 0.64 V. Two
+  limiters in series halved that, but the quasi-static charge model pumped
+  their mid node to 2.096 V when KEEP fell at ff (recovery bench), so one
+  limiter is kept.
 
 Benches
 -------
@@ -99,3 +146,7 @@ Benches
   pad settled at a level set by the driver and the two probe sweeps did not
   line up. The DC sweeps now hold the pad stiffly, and only the receive
   fall goes through 50 ohm.
+- The receiver bench first counted DIN's crossings in each window as a
+  mean times the vector length and compared the count with 1. At typical
+  the product came out a rounding error below 1, so all 38 edges read as
+  missed. Counts are now rounded before they are compared.

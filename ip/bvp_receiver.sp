@@ -1,28 +1,38 @@
 .subckt bvp_receiver PAD DIN VDD VSS
 
 * BLOCKER
-xblock PAD VDD RXI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L of 1 um passes about 1 V at 1.62 V and -40 C
+xblock PAD VDD RXI VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L of 1 um passes about 1 V at 1.62 V and -40 C, W of 2 um charges RXI within 1 ns there
 
 * SCHMITT TRIGGER
 * Both trips are the gate voltage of xinput at the load current, so they follow the NMOS and not VDD - |Vtp|.
-xinput TRIGGER RXI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching
-xswitch TRIGGER RXI LOAD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ off once the keeper lifts RXI, long for low leakage
-xbase LOAD VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2.4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the falling trip
-xextra LOAD DIN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.6 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ added while DIN is low for hysteresis
-
-* KEEPER
-xkeep1 RXI TRIGGER KEEP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three long devices in series hold the keeper under 1 uA into a pad between the trips
-xkeep2 KEEP1 TRIGGER KEEP2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkeep3 KEEP2 TRIGGER VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The falling trip sees xbase alone, the rising trip xbase and xextra.
+xinput TRIGGER RXI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small area, so its channel charge barely moves TRIGGER when RXI falls
+xswitch TRIGGER RXI LOAD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once the keeper lifts RXI, short enough to inject little, long enough to leak under 30 nA at fast and hot
+xbase LOAD VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=2.4 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sets the falling trip, wide and long so its channel holds LOAD against the switch's charge
+xextra TRIGGER EARLY VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.8 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ added while EARLY is low for hysteresis, and clamps TRIGGER at VDD
 
 * OUTPUT
-xoutp DIN TRIGGER VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoutn DIN TRIGGER VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* EARLY switches at a low TRIGGER level, so the hysteresis load joins the falling edge early.
+xearlyp EARLY TRIGGER VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xearlyn EARLY TRIGGER VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xkeepbp KEEPB EARLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeepbn KEEPB EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoutp DIN KEEPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 um long to leak little at fast and hot
+xoutn DIN KEEPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* KEEPER
+* The switch is gated from the buffered KEEPB, so nothing of the keeper hangs on TRIGGER. The limiter is
+* always on, so KEEP is tied to VDD and never floats. It is one device with its source at VDD, because two
+* in series let the quasi-static charge model pump their mid node 0.12 V above VDD.
+xlimit KEEP VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the pad current under 0.75 uA at fast and hot with the pad between the falling trip and the pass level
+xkeep RXI KEEPB KEEP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ESTIMATED WIRE LOADS
-cwire_trigger TRIGGER VSS 4f
+cwire_trigger TRIGGER VSS 3f
 cwire_rxi RXI VSS 3f
-cwire_keep1 KEEP1 VSS 3f
-cwire_keep2 KEEP2 VSS 3f
+cwire_load LOAD VSS 1f
+cwire_early EARLY VSS 1f
+cwire_keepb KEEPB VSS 1f
+cwire_keep KEEP VSS 1f
 
 .ends bvp_receiver
