@@ -1,30 +1,36 @@
 # SMALL DEVICES
 # Every device of ip/bvp_output_stage.sp outside the legs, sized as in the schematic (w is the total width).
 # The bulk picks the band (VSS pull-down, nw dynamic well, VDD pull-up well) and the placement the row on
-# either side of that band's channel. Each row fills left to right in table order.
+# either side of that band's channel, or the bottom row under the lower one. Each row fills left to right in
+# table order. A PMOS with its bulk on trk gets a well of its own at the right end of the pull-down band.
 set devices {
     {xlift          pfet_01v8_lvt  10    1     2   trk         VDD         PAD         nw   upper}
     {xnw_pad        pfet_01v8_lvt  40    1     8   nw          VDD         PAD         nw   upper}
     {xnw_trk        pfet_01v8      40    0.18  8   nw          trk         VDD         nw   upper}
-    {xsense         pfet_01v8_lvt  5     0.35  1   sense       VDD         PAD         nw   upper}
+    {xnw_vdd        pfet_01v8_lvt  12    1     2   nw          PAD         VDD         nw   upper}
+    {xreturn_pad    pfet_01v8      8     0.35  2   trk         PAD         trk_return  nw   upper}
     {xdetect        pfet_01v8_lvt  2     0.35  1   detect      VDD         PAD         nw   lower}
-    {xnw_vdd        pfet_01v8_lvt  2     1     1   nw          PAD         VDD         nw   lower}
-    {xnw_band       pfet_01v8      2     0.5   1   nw          sense       VDD         nw   lower}
-    {xreturn_pad    pfet_01v8_lvt  2     1     1   trk         PAD         trk_return  nw   lower}
-    {xreturn_band   pfet_01v8      1     0.5   1   trk         sense       trk_return  nw   lower}
+    {xsense         pfet_01v8_lvt  2     1     1   sense       VDD         PAD         nw   lower}
+    {xsense_fast    pfet_01v8      1     0.18  1   sense       VDD         PAD         nw   lower}
+    {xnw_follow     pfet_01v8      4     0.35  2   nw          follow      PAD         nw   lower}
+    {xfollow        pfet_01v8      0.42  2     1   follow      follow      PAD         nw   lower}
+    {xfollow_up     pfet_01v8_lvt  0.5   1     1   follow      PAD         VDD         nw   lower}
     {xtrk_pull_top  nfet_01v8      100   0.18  20  trk         VDD         trk_pull    VSS  upper}
     {xtrk_pull_bot  nfet_01v8      100   0.15  20  trk_pull    trk_hold    VSS         VSS  upper}
-    {xsense_top     nfet_01v8      0.42  0.5   1   sense       VDD         sense_load  VSS  lower}
+    {xreturn_band   pfet_01v8      4     0.18  1   trk         sense       trk_return  trk  upper}
+    {xfollow_top    nfet_01v8      0.42  0.5   1   follow      VDD         follow_load VSS  lower}
     {xbias_n        nfet_01v8      2     0.5   1   bias        bias        VSS         VSS  lower}
     {xdetect_top    nfet_01v8      0.42  2     1   detect      VDD         detect_load VSS  lower}
-    {xdetect_bot    nfet_01v8      0.42  0.5   1   detect_load TXEN        VSS         VSS  lower}
     {xblock         nfet_01v8_lvt  0.42  0.5   1   detect      VDD         detect_low  VSS  lower}
     {xclear_n       nfet_01v8      0.84  0.15  1   clear       detect_low  VSS         VSS  lower}
     {xhold_na       nfet_01v8      0.84  0.15  1   trk_hold_b  TXEN        hold_stack  VSS  lower}
     {xhold_nb       nfet_01v8      0.84  0.15  1   hold_stack  clear       VSS         VSS  lower}
     {xhold_n        nfet_01v8      2     0.15  1   trk_hold    trk_hold_b  VSS         VSS  lower}
-    {xsense_sink    nfet_01v8      0.42  16    1   sense_load  bias        VSS         VSS  lower}
-    {xreturn_rx     pfet_01v8      2     0.15  1   trk_return  TXEN        VDD         VDD  lower}
+    {xsense_top     nfet_01v8      0.42  0.5   1   sense       VDD         sense_load  VSS  bottom}
+    {xdetect_bot    nfet_01v8      0.42  0.15  1   detect_load TXEN        VSS         VSS  bottom}
+    {xsense_sink    nfet_01v8      0.42  16    1   sense_load  bias        VSS         VSS  bottom}
+    {xfollow_sink   nfet_01v8      0.42  16    1   follow_load bias        VSS         VSS  bottom}
+    {xreturn_rx     pfet_01v8      8     0.15  2   trk_return  TXEN        VDD         VDD  lower}
     {xkeep          pfet_01v8      0.42  2     1   detect_low  clear       VDD         VDD  lower}
     {xclear_p       pfet_01v8      0.42  0.15  1   clear       detect_low  VDD         VDD  lower}
     {xhold_pa       pfet_01v8      0.84  0.15  1   trk_hold_b  TXEN        VDD         VDD  lower}
@@ -230,8 +236,11 @@ set cells [dict create]
 foreach device $devices {
     lassign $device name model w l nf drain gate source bulk placement
     set kind [expr {$bulk eq "VSS" ? "nfet" : "pfet"}]
-    if {$bulk ni {VSS nw VDD} || ![string match $kind* $model] || $placement ni {upper lower}} {
+    if {$bulk ni {VSS nw VDD trk} || ![string match $kind* $model] || $placement ni {upper lower bottom}} {
         error "$name: a $model with bulk $bulk in row $placement has no place in this floorplan"
+    }
+    if {$bulk eq "trk" && ($placement ne "upper" || $drain ne "trk")} {
+        error "$name: a device in a trk well must sit in the upper row with its drain on trk, which taps the well"
     }
     if {$nf > 1 && double($w) / $nf < 0.78} { error "$name: fingers under 0.78 um leave no room for two strip bars" }
     dict set cells $name [make_device $model $w $l $nf]
@@ -257,10 +266,10 @@ set well_inset 1.9                            ;# p+ ring to n+ ring, leaves 1.55
 set gutter [list [expr {$pd_x1 + 1.3}] [expr {$pd_x1 + 2.0}]]
 set leg_end [expr {[lindex $gutter end] + 0.3}]
 set small_start [expr {[lindex $gutter end] + 0.7}]
-set row_start [dict create N,upper $small_start N,lower 1.0 nw,upper $small_start nw,lower 2.6 \
-    VDD,lower $small_start VDD,upper 2.6]
+set row_start [dict create N,upper $small_start N,lower 1.0 N,bottom 1.0 nw,upper $small_start nw,lower 2.6 \
+    nw,bottom 2.6 VDD,lower $small_start VDD,upper 2.6]
 set leg_row [dict create N upper nw upper VDD lower]
-set band_of [dict create VSS N nw nw VDD VDD]
+set band_of [dict create VSS N nw nw VDD VDD trk N]
 
 # Stub columns of a device with its first strip at x
 proc device_columns {shape x} {
@@ -269,39 +278,55 @@ proc device_columns {shape x} {
     return [list [expr {$x - 0.7}] $shift [expr {[lindex $strips end] + $shift + 0.7}]]
 }
 
-# Leg-row devices first, then the facing row, moved right until none of its stubs meets a leg-row stub.
+# One row, left to right, each device moved right until none of its stubs meets a stub of the rows already
+# placed in its band. A trk well closes its row.
+proc place_row {band row} {
+    global devices band_of row_start forbidden placed shapes row_end well_inset
+    if {![dict exists $row_start $band,$row]} return
+    set x [expr {[dict get $row_start $band,$row] + 0.7}]
+    set row_columns {}
+    set closed 0
+    foreach device $devices {
+        lassign $device name model w l nf drain gate source bulk placement
+        if {[dict get $band_of $bulk] ne $band || $placement ne $row} continue
+        if {$closed} { error "$name: no device may follow a trk well in its row" }
+        set shape [device_shape $model $w $l $nf]
+        if {$bulk eq "trk"} {
+            dict set shape well 1
+            set x [expr {$x + $well_inset}]
+            set closed 1
+        }
+        dict set shapes $name $shape
+        while 1 {
+            set clash 0
+            foreach column [device_columns $shape $x] {
+                foreach other [dict get $forbidden $band] {
+                    if {abs($column - $other) < 0.7} { set clash 1 }
+                }
+            }
+            if {!$clash} break
+            set x [expr {$x + 0.05}]
+        }
+        lassign [device_columns $shape $x] left centre right
+        lappend row_columns $left $centre $right
+        dict set placed $name [list $band $row $centre]
+        set x [expr {$right + 1.4}]
+        dict set row_end $band,$row $right
+    }
+    dict lappend forbidden $band {*}$row_columns
+}
+
+# The leg row of each band first, then its bottom row, whose long devices have few stubs, then its facing row
 set vdd_tap [expr {$pd_x1 + 0.55}]
 set forbidden [dict create N [list $vdd_tap] nw $gutter VDD {}]
 set placed [dict create]
 foreach band {N nw VDD} {
-    foreach row [list [dict get $leg_row $band] [expr {[dict get $leg_row $band] eq "upper" ? "lower" : "upper"}]] {
-        set x [expr {[dict get $row_start $band,$row] + 0.7}]
-        foreach device $devices {
-            lassign $device name model w l nf drain gate source bulk placement
-            if {[dict get $band_of $bulk] ne $band || $placement ne $row} continue
-            set shape [device_shape $model $w $l $nf]
-            dict set shapes $name $shape
-            if {$row ne [dict get $leg_row $band]} {
-                while 1 {
-                    set clash 0
-                    foreach column [device_columns $shape $x] {
-                        foreach other [dict get $forbidden $band] {
-                            if {abs($column - $other) < 0.7} { set clash 1 }
-                        }
-                    }
-                    if {!$clash} break
-                    set x [expr {$x + 0.05}]
-                }
-            }
-            lassign [device_columns $shape $x] left centre right
-            if {$row eq [dict get $leg_row $band]} {
-                dict lappend forbidden $band $left $centre $right
-            }
-            dict set placed $name [list $band $row $centre]
-            set x [expr {$right + 1.4}]
-            dict set row_end $band,$row $right
-        }
-    }
+    place_row $band [dict get $leg_row $band]
+    place_row $band bottom
+    place_row $band [expr {[dict get $leg_row $band] eq "upper" ? "lower" : "upper"}]
+}
+foreach device $devices {
+    if {![dict exists $placed [lindex $device 0]]} { error "[lindex $device 0]: this band has no bottom row" }
 }
 set small_end $leg_end
 dict for {key value} $row_end { set small_end [expr {max($small_end, $value)}] }
@@ -416,10 +441,12 @@ foreach band {N nw VDD} {
 
 # FLOORPLAN IN Y
 # Bands from the pad edge up: pull-down (p+ ring), dynamic well (n+ ring on nw inside a p+ ring) and VDD
-# well (n+ ring on VDD inside a p+ ring). Each band has a row on either side of its channel.
+# well (n+ ring on VDD inside a p+ ring). Each band has a row on either side of its channel, and a band
+# may have a bottom row under its lower row.
 proc extents {shape} {
     set half [expr {[dict get $shape finger] / 2.0 + [dict get $shape reach]}]
     set far [expr {[dict get $shape alternate] ? 0.25 : 0.2}]
+    if {[dict exists $shape well]} { set far 1.63 }  ;# n+ ring, then the p+ ring on the band edge
     return [list [expr {$half + 0.52}] [expr {$half + $far}]]
 }
 
@@ -436,6 +463,13 @@ proc row_height {band row} {
     return $height
 }
 
+# Lower row with the bottom row under it
+proc lower_height {band} {
+    set height [row_height $band lower]
+    if {[row_height $band bottom] > 0} { set height [expr {$height + 0.3 + [row_height $band bottom]}] }
+    return $height
+}
+
 proc channel_height {band} {
     global slot_count
     return [expr {0.6 + ([dict get $slot_count $band] - 1) * 0.46}]
@@ -443,7 +477,7 @@ proc channel_height {band} {
 
 set channel [dict create]
 set bottom 0.0
-set ch_bot [expr {$bottom + 0.7 + [row_height N lower]}]
+set ch_bot [expr {$bottom + 0.7 + [lower_height N]}]
 set ch_top [expr {$ch_bot + [channel_height N]}]
 dict set channel N [list $ch_bot $ch_top]
 set pd_y_low [expr {$ch_top + 1.5}]
@@ -451,7 +485,7 @@ set pd_y_high [expr {$pd_y_low + 3.2}]
 set y_nw_band [expr {max($pd_y_high + 1.94, $ch_top + [row_height N upper] + 0.7)}]
 
 set nw_ring_bottom [expr {$y_nw_band + $well_inset}]
-set ch_bot [expr {$nw_ring_bottom + 0.7 + [row_height nw lower]}]
+set ch_bot [expr {$nw_ring_bottom + 0.7 + [lower_height nw]}]
 set ch_top [expr {$ch_bot + [channel_height nw]}]
 dict set channel nw [list $ch_bot $ch_top]
 set pu_y_high [expr {$ch_top + 4.135}]
@@ -726,6 +760,7 @@ foreach device $devices {
     lassign [extents $shape] near far
     set side [expr {$row eq "upper" ? -1 : 1}]
     set cy [expr {$row eq "upper" ? $high + $near : $low - $near}]
+    if {$row eq "bottom"} { set cy [expr {$low - [row_height $band lower] - 0.3 - $near}] }
     place [dict get $cells $name] $name $cx $cy
 
     set half [expr {[dict get $shape finger] / 2.0}]
@@ -752,6 +787,15 @@ foreach device $devices {
     rect m2 [expr {[lindex $sources 0] - 0.13}] [expr {$ys - 0.16}] [expr {$xs + 0.185}] [expr {$ys + 0.16}]
     pin $band $drain m2 $xd $yd
     pin $band $source m2 $xs $ys
+
+    # The trk well runs under the channel's top tracks. Its n+ ring meets the drain bar at the drain stub.
+    if {[dict exists $shape well]} {
+        set y_ring [expr {$cy - [dict get $shape finger] / 2.0 - [dict get $shape reach] - 0.8}]
+        if {$y_ring - $well_inset < $low + 0.3} { error "$name: the channel is too low for a trk well" }
+        ring p [expr {$xd - $well_inset}] [expr {$y_ring - $well_inset}] $ring_right $y_nw_band
+        ring n $xd $y_ring $inner_right [expr {$y_nw_band - $well_inset}]
+        via1_at $xd $yd
+    }
 
     if {[dict get $shape alternate]} {
         set left [expr {$cx + [lindex $strips 0] - 0.5}]
