@@ -21,21 +21,21 @@ set devices {
     {xfollow_top    nfet_01v8      0.42  0.5   1   follow      VDD         follow_load VSS  lower}
     {xbias_n        nfet_01v8      2     0.5   1   bias        bias        VSS         VSS  lower}
     {xdetect_top    nfet_01v8      0.42  2     1   detect      VDD         detect_load VSS  lower}
+    {xdetect_bot    nfet_01v8      0.42  0.15  1   detect_load TXEN        VSS         VSS  lower}
     {xblock         nfet_01v8_lvt  0.42  0.5   1   detect      VDD         detect_low  VSS  lower}
     {xclear_n       nfet_01v8      0.84  0.15  1   clear       detect_low  VSS         VSS  lower}
     {xhold_na       nfet_01v8      0.84  0.15  1   trk_hold_b  TXEN        hold_stack  VSS  lower}
     {xhold_nb       nfet_01v8      0.84  0.15  1   hold_stack  clear       VSS         VSS  lower}
     {xhold_n        nfet_01v8      2     0.15  1   trk_hold    trk_hold_b  VSS         VSS  lower}
     {xsense_top     nfet_01v8      0.42  0.5   1   sense       VDD         sense_load  VSS  bottom}
-    {xdetect_bot    nfet_01v8      0.42  0.15  1   detect_load TXEN        VSS         VSS  bottom}
     {xsense_sink    nfet_01v8      0.42  16    1   sense_load  bias        VSS         VSS  bottom}
     {xfollow_sink   nfet_01v8      0.42  16    1   follow_load bias        VSS         VSS  bottom}
-    {xreturn_rx     pfet_01v8      8     0.15  2   trk_return  TXEN        VDD         VDD  lower}
     {xkeep          pfet_01v8      0.42  2     1   detect_low  clear       VDD         VDD  lower}
     {xclear_p       pfet_01v8      0.42  0.15  1   clear       detect_low  VDD         VDD  lower}
     {xhold_pa       pfet_01v8      0.84  0.15  1   trk_hold_b  TXEN        VDD         VDD  lower}
     {xhold_pb       pfet_01v8      0.84  0.15  1   trk_hold_b  clear       VDD         VDD  lower}
     {xhold_p        pfet_01v8      4     0.15  1   trk_hold    trk_hold_b  VDD         VDD  lower}
+    {xreturn_rx     pfet_01v8      8     0.15  2   trk_return  TXEN        VDD         VDD  lower}
     {xbias_p        pfet_01v8      0.42  16    1   bias        VSS         VDD         VDD  upper}
 }
 
