@@ -121,6 +121,64 @@ entry gives what that run reported before the fix. Both pass after them.
   (10 fF). The row trk_after_fall already stood in signoff/pending, and no
   layout change was made for it.
 
+Second cut of the small devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These were met when the layout was brought up to the second cut of the
+schematic (gate tracking, n-well bias, pad follower and band sense). Sizes
+are the extent that ``make layout`` prints. Figures on the macro come from
+``signoff sim signoff/badvoltpad.toml BENCH --corner CORNER -j 1
+--samples 0``, run on the extracted stage and again with ``--schematic``.
+
+- LVS failed on the first-cut table: 21 nfet_01v8 in the layout against
+  23 in the schematic, 20 pfet_01v8 against 23 and 38 nets against 40.
+  The table was rebuilt from ip/bvp_output_stage.sp and compared with it
+  row by row (model, w, l, nf and terminals), after which LVS matched.
+- xreturn_band has its bulk on trk, and the script accepted only VSS, nw
+  and VDD. It now sits in an n-well of its own at the right end of the
+  pull-down band's upper row. The n+ ring meets the device's drain bar,
+  which is on trk, and the p+ ring shares the band ring's top and right
+  edges. The lower edges of both rings run under the top tracks of the
+  pull-down channel, where only metal 2 and metal 3 pass. The well keeps
+  1.55 um from every p+ tap, as the pull-up wells do.
+- The two 16 um sinks do not fit in the pull-down band's lower row, so
+  they sit in a bottom row under it. Placed after the lower row, each sink
+  had to find three stub columns clear of that row's, and the first build
+  came out 70.8 by 63.8 um (4,520 um²). The bottom row is now placed before
+  the lower row, which gave 65.9 by 61.1 um.
+- The width was then set by the metal-4 trunks, which need a drop point
+  clear of every stub column in each channel that they reach. Placing the
+  trunks ahead of the facing rows was tried and gave 3,959 um² at best,
+  because the small NMOS devices were pushed past them, so the trunks are
+  still placed last. xreturn_pad went to the dynamic well's upper row,
+  whose height already covers its 4 um fingers, and xsense_top to the
+  bottom row beside its sink. The stage is now 64.1 by 59.1 um (signoff
+  gives 3,798 um² against 3,302 um² for the first cut).
+- Open: the extracted stage kicks the detector's weakly held nodes when
+  OE falls. In the release bench at ff_1v98_85c, detect_low falls to
+  -0.38 V against 0.006 V on the schematic, and xkeep sees 2.389 V between
+  its gate and detect_low (2.188 V at tt_1v80_25c). Through xblock and xdetect_top the kick
+  reaches detect_load (-0.35 V). detect_low is held only by the 0.42/2 um
+  keeper and has 20.9 fF of wiring, of which 5.4 fF is to TXEN and 3.9 fF
+  to trk_hold, both of which switch at that moment. The figure follows the
+  slot packing. Earlier arrangements gave 2.204 V (on xdetect_top, with
+  xdetect_bot in the bottom row) and 2.312 V. Keeping every track beside
+  TXEN to supply or leg-gate tracks gave 2.244 V for 1.4 um more height,
+  so it was not kept. The row release_gate_stress already stood in
+  signoff/pending for the leg spike.
+- Open: trk_return has no DC path in transmit once the pad is above the
+  detector's trip, because xreturn_pad, xreturn_band and xreturn_rx are
+  all off. It follows trk and the pad only through capacitance, and its
+  15.4 fF of wiring (mostly to VDD, VSS and TXEN) holds it lower than on
+  the schematic. In the nwell bench at a pad of 3.62 V it reaches 1.64 V
+  at tt_1v80_25c and 1.59 V at ss_1v62_m40c, against 1.88 V and 1.91 V on
+  the schematic, so xreturn_pad sees 1.98 V and 2.03 V gate to source. In
+  an earlier arrangement, with 16.6 fF on the node, it saw 2.18 V at
+  tt_1v80_25c and contention_band_top_over_vdd_v read 1.82 V (at most
+  0.8 V). Putting xreturn_rx last in its row, next to the trunks, took the
+  wiring from 18.5 fF to 15.4 fF. The cause lies in the circuit, and it is
+  not mended here.
+
 Benches
 -------
 
