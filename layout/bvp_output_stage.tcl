@@ -6,7 +6,7 @@
 set devices {
     {xlift          pfet_01v8_lvt  10    1     2   trk         VDD         PAD         nw   upper}
     {xnw_pad        pfet_01v8_lvt  40    1     8   nw          VDD         PAD         nw   upper}
-    {xnw_trk        pfet_01v8      40    0.18  8   nw          trk         VDD         nw   upper}
+    {xnw_trk        pfet_01v8      80    0.18  16  nw          trk         VDD         nw   upper}
     {xnw_vdd        pfet_01v8_lvt  12    1     2   nw          PAD         VDD         nw   upper}
     {xreturn_pad    pfet_01v8      8     0.35  2   trk         PAD         trk_return  nw   upper}
     {xdetect        pfet_01v8_lvt  2     0.35  1   detect      VDD         PAD         nw   lower}
