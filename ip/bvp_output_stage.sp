@@ -36,7 +36,7 @@ xreturn_pad trk PAD trk_return nw sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=2 ad=1.1
 * xreturn_band has a well of its own tied to trk. Its gate stays at 0 while nw follows the pad up to VDD + 0.55 V at
 * slow and -40 C, which a bulk on nw would put across the oxide; trk sits at VDD there.
 xreturn_band trk sense trk_return trk sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreturn_rx trk_return TXEN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xreturn_rx trk_return trk_hold VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ off only while the transmit pull-down holds trk, so trk_return is at VDD in receive and in contention
 
 * N-WELL BIAS
 xnw_vdd nw PAD VDD nw sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 24 times xfollow_up, so it still ties nw when the follower takes over
@@ -59,6 +59,7 @@ xdetect detect VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as
 xdetect_top detect VDD detect_load VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the load to tens of uA, which clears detect inside the 10 ns enable time
 xdetect_bot detect_load TXEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum length, so its gate charge kicks detect_load least when TXEN moves
 xblock detect VDD detect_low VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreceive_set detect_low TXEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the flag's nodes in receive, so the TXEN and trk_hold edges cannot kick them below ground
 xkeep detect_low clear VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts detect_low to VDD, so xclear_p carries no current in receive
 xclear_p clear detect_low VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclear_n clear detect_low VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

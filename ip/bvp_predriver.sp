@@ -3,8 +3,8 @@
 * ENABLE
 xoeb_p OEB OE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 xoeb_n OEB OE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives five NOR inputs and the TXEN stage
-xtxen_p TXEN OEB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
-xtxen_n TXEN OEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out 4 into about 30 fF
+xtxen_p TXEN OEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak on purpose, so the TXEN edges kick the detector's held nodes less
+xtxen_n TXEN OEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the PMOS
 
 * CODE INVERTERS
 xpdcode0_p PD_CODEB0 PD_CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ static

@@ -30,12 +30,13 @@ set devices {
     {xsense_top     nfet_01v8      0.42  0.5   1   sense       VDD         sense_load  VSS  bottom}
     {xsense_sink    nfet_01v8      0.42  16    1   sense_load  bias        VSS         VSS  bottom}
     {xfollow_sink   nfet_01v8      0.42  16    1   follow_load bias        VSS         VSS  bottom}
+    {xreceive_set   pfet_01v8      0.84  0.15  1   detect_low  TXEN        VDD         VDD  lower}
     {xkeep          pfet_01v8      0.42  2     1   detect_low  clear       VDD         VDD  lower}
     {xclear_p       pfet_01v8      0.42  0.15  1   clear       detect_low  VDD         VDD  lower}
     {xhold_pa       pfet_01v8      0.84  0.15  1   trk_hold_b  TXEN        VDD         VDD  lower}
     {xhold_pb       pfet_01v8      0.84  0.15  1   trk_hold_b  clear       VDD         VDD  lower}
     {xhold_p        pfet_01v8      4     0.15  1   trk_hold    trk_hold_b  VDD         VDD  lower}
-    {xreturn_rx     pfet_01v8      8     0.15  2   trk_return  TXEN        VDD         VDD  lower}
+    {xreturn_rx     pfet_01v8      8     0.15  2   trk_return  trk_hold    VDD         VDD  lower}
     {xbias_p        pfet_01v8      0.42  16    1   bias        VSS         VDD         VDD  upper}
 }
 
