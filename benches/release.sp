@@ -10,10 +10,11 @@ badvoltpad gate tracking after OE falls with the pad high
 vdd vdd 0 {vdd}
 
 * LOGIC INPUTS
-* DOUT stays high and OE falls at 10 ns, so the pad is left at VDD by its own driver
-vdout dout_src 0 {vdd}
+* DOUT is high and OE falls at 10 ns, so the pad is left at VDD by its own driver. After the module's high,
+* OE rises at 50 ns with DOUT low, DOUT rises at 60 ns, and OE falls again at 140 ns, 90 ns after the pad fell.
+vdout dout_src 0 pwl(0 {vdd} 42n {vdd} 42.1n 0 60n 0 60.1n {vdd})
 rdout dout_src dout 1k
-voe oe_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+voe oe_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 50n 0 50.1n {vdd} 140n {vdd} 140.1n 0)
 roe oe_src oe 1k
 vpu0 pu0_src 0 {pu0*vdd}
 rpu0 pu0_src pu0 1k
@@ -42,10 +43,11 @@ lbond line far 2n
 cfar far 0 10p
 
 * FRONT-END MODULE
-* connects at 30 ns, 20 ns after OE falls, and drives the far end from 0 to vpad_max in 1 ns
-vmodule module_src 0 pwl(0 0 30n 0 31n {vpad_max})
+* connects at 30 ns, 20 ns after OE falls, and drives the far end from 0 to vpad_max in 1 ns. It lets go of
+* the high line at 40 ns and connects again at 160 ns, 20 ns after the second OE fall, with the same edge.
+vmodule module_src 0 pwl(0 0 30n 0 31n {vpad_max} 100n {vpad_max} 101n 0 160n 0 161n {vpad_max})
 rmodule module_src module_out 50
-vmodule_on module_ctl 0 pwl(0 0 30n 0 30.1n 1)
+vmodule_on module_ctl 0 pwl(0 0 30n 0 30.1n 1 40n 1 40.1n 0 160n 0 160.1n 1)
 smodule module_out far module_ctl 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0.1 ron=0.05 roff=1e12
 
@@ -56,13 +58,19 @@ smodule module_out far module_ctl 0 bench_switch
 set num_threads=1
 set filetype=ascii
 * 10 ps steps, because the leg mid nodes spike for about 50 ps when PGATE rises
-tran 10p 60n 0 10p
+tran 10p 170n 0 10p
 meas tran vdd_level find v(vdd) at=5n
 let half = vdd_level/2
 let trk_level = vdd_level - 0.2
-meas tran trk_release_s trig v(oe) val=$&half fall=1 targ v(xdut.xoutput.trk) val=$&trk_level rise=1
-let trk_release_ns = trk_release_s*1e9
-print trk_release_ns
+meas tran trk_release_transmit_s trig v(oe) val=$&half fall=1 targ v(xdut.xoutput.trk) val=$&trk_level rise=1
+meas tran trk_release_receive_s trig v(oe) val=$&half fall=2 targ v(xdut.xoutput.trk) val=$&trk_level td=140n rise=1
+let trk_release_transmit_ns = trk_release_transmit_s*1e9
+let trk_release_receive_ns = trk_release_receive_s*1e9
+let trk_release_ns = trk_release_transmit_ns
+if trk_release_receive_ns > trk_release_ns
+  let trk_release_ns = trk_release_receive_ns
+end
+print trk_release_transmit_ns trk_release_receive_ns trk_release_ns
 linearize
 write release.raw
 .endc

@@ -2,7 +2,8 @@
 # Every device of ip/bvp_output_stage.sp outside the legs, sized as in the schematic (w is the total width).
 # The bulk picks the band (VSS pull-down, nw dynamic well, VDD pull-up well) and the placement the row on
 # either side of that band's channel, or the bottom row under the lower one. Each row fills left to right in
-# table order. A PMOS with its bulk on trk gets a well of its own at the right end of the pull-down band.
+# table order. The PMOS devices with their bulk on return_well share a well of their own at the right end of the
+# pull-down band's upper row; the first of them has its drain on return_well, which taps the well.
 set devices {
     {xlift          pfet_01v8_lvt  10    1     2   trk         VDD         PAD         nw   upper}
     {xnw_pad        pfet_01v8_lvt  40    1     8   nw          VDD         PAD         nw   upper}
@@ -17,7 +18,10 @@ set devices {
     {xfollow_up     pfet_01v8_lvt  0.5   1     1   follow      PAD         VDD         nw   lower}
     {xtrk_pull_top  nfet_01v8      100   0.18  20  trk         VDD         trk_pull    VSS  upper}
     {xtrk_pull_bot  nfet_01v8      100   0.15  20  trk_pull    trk_hold    VSS         VSS  upper}
-    {xreturn_band   pfet_01v8      4     0.18  1   trk         sense       trk_return  trk  upper}
+    {xwell_vdd      pfet_01v8      2     0.15  1   return_well trk         VDD         return_well upper}
+    {xreturn_band   pfet_01v8      4     0.18  1   trk         sense       trk_return  return_well upper}
+    {xwell_sense    pfet_01v8      1     0.15  1   return_well sense       VDD         return_well upper}
+    {xwell_trk      pfet_01v8      2     0.15  1   return_well VDD         trk         return_well upper}
     {xfollow_top    nfet_01v8      0.42  0.5   1   follow      VDD         follow_load VSS  lower}
     {xbias_n        nfet_01v8      2     0.5   1   bias        bias        VSS         VSS  lower}
     {xdetect_top    nfet_01v8      0.42  2     1   detect      VDD         detect_load VSS  lower}
@@ -27,16 +31,18 @@ set devices {
     {xhold_na       nfet_01v8      0.84  0.15  1   trk_hold_b  TXEN        hold_stack  VSS  lower}
     {xhold_nb       nfet_01v8      0.84  0.15  1   hold_stack  clear       VSS         VSS  lower}
     {xhold_n        nfet_01v8      2     0.15  1   trk_hold    trk_hold_b  VSS         VSS  lower}
-    {xsense_top     nfet_01v8      0.42  0.5   1   sense       VDD         sense_load  VSS  bottom}
+    {xsense_clear   nfet_01v8      1     0.15  1   sense_load  trk_hold    VSS         VSS  lower}
+    {xsense_top     nfet_01v8      1     0.25  1   sense       VDD         sense_load  VSS  bottom}
     {xsense_sink    nfet_01v8      0.42  16    1   sense_load  bias        VSS         VSS  bottom}
     {xfollow_sink   nfet_01v8      0.42  16    1   follow_load bias        VSS         VSS  bottom}
     {xreceive_set   pfet_01v8      0.84  0.15  1   detect_low  TXEN        VDD         VDD  lower}
     {xkeep          pfet_01v8      0.42  2     1   detect_low  clear       VDD         VDD  lower}
-    {xclear_p       pfet_01v8      0.42  0.15  1   clear       detect_low  VDD         VDD  lower}
+    {xdetect_cap    pfet_01v8      8     1     2   VDD         detect_low  VDD         VDD  lower}
+    {xclear_p       pfet_01v8      1.5   0.15  1   clear       detect_low  VDD         VDD  lower}
     {xhold_pa       pfet_01v8      0.84  0.15  1   trk_hold_b  TXEN        VDD         VDD  lower}
     {xhold_pb       pfet_01v8      0.84  0.15  1   trk_hold_b  clear       VDD         VDD  lower}
     {xhold_p        pfet_01v8      4     0.15  1   trk_hold    trk_hold_b  VDD         VDD  lower}
-    {xreturn_rx     pfet_01v8      8     0.15  2   trk_return  trk_hold    VDD         VDD  lower}
+    {xreturn_rx     pfet_01v8      16    0.15  4   trk_return  trk_hold    VDD         VDD  lower}
     {xbias_p        pfet_01v8      0.42  16    1   bias        VSS         VDD         VDD  upper}
 }
 
@@ -237,11 +243,11 @@ set cells [dict create]
 foreach device $devices {
     lassign $device name model w l nf drain gate source bulk placement
     set kind [expr {$bulk eq "VSS" ? "nfet" : "pfet"}]
-    if {$bulk ni {VSS nw VDD trk} || ![string match $kind* $model] || $placement ni {upper lower bottom}} {
+    if {$bulk ni {VSS nw VDD return_well} || ![string match $kind* $model] || $placement ni {upper lower bottom}} {
         error "$name: a $model with bulk $bulk in row $placement has no place in this floorplan"
     }
-    if {$bulk eq "trk" && ($placement ne "upper" || $drain ne "trk")} {
-        error "$name: a device in a trk well must sit in the upper row with its drain on trk, which taps the well"
+    if {$bulk eq "return_well" && $placement ne "upper"} {
+        error "$name: a device in the return well must sit in the pull-down band's upper row"
     }
     if {$nf > 1 && double($w) / $nf < 0.78} { error "$name: fingers under 0.78 um leave no room for two strip bars" }
     dict set cells $name [make_device $model $w $l $nf]
@@ -270,7 +276,7 @@ set small_start [expr {[lindex $gutter end] + 0.7}]
 set row_start [dict create N,upper $small_start N,lower 1.0 N,bottom 1.0 nw,upper $small_start nw,lower 2.6 \
     nw,bottom 2.6 VDD,lower $small_start VDD,upper 2.6]
 set leg_row [dict create N upper nw upper VDD lower]
-set band_of [dict create VSS N nw nw VDD VDD trk N]
+set band_of [dict create VSS N nw nw VDD VDD return_well N]
 
 # Stub columns of a device with its first strip at x
 proc device_columns {shape x} {
@@ -280,7 +286,7 @@ proc device_columns {shape x} {
 }
 
 # One row, left to right, each device moved right until none of its stubs meets a stub of the rows already
-# placed in its band. A trk well closes its row.
+# placed in its band. The return well closes its row, and its first device taps it.
 proc place_row {band row} {
     global devices band_of row_start forbidden placed shapes row_end well_inset
     if {![dict exists $row_start $band,$row]} return
@@ -290,12 +296,16 @@ proc place_row {band row} {
     foreach device $devices {
         lassign $device name model w l nf drain gate source bulk placement
         if {[dict get $band_of $bulk] ne $band || $placement ne $row} continue
-        if {$closed} { error "$name: no device may follow a trk well in its row" }
+        if {$closed && $bulk ne "return_well"} { error "$name: no device may follow the return well in its row" }
         set shape [device_shape $model $w $l $nf]
-        if {$bulk eq "trk"} {
-            dict set shape well 1
-            set x [expr {$x + $well_inset}]
-            set closed 1
+        if {$bulk eq "return_well"} {
+            dict set shape inwell 1
+            if {!$closed} {
+                if {$drain ne "return_well"} { error "$name: the first device of the return well must tap it with its drain" }
+                dict set shape well 1
+                set x [expr {$x + $well_inset}]
+                set closed 1
+            }
         }
         dict set shapes $name $shape
         while 1 {
@@ -387,6 +397,19 @@ dict for {net bands} $net_bands {
 }
 set trunked [lsort $trunked]
 
+# The detector's and hold gate's nodes, sense and sense_load are held by 0.42 to 0.84 um devices, long loads
+# or a 30 nA sink, so a track near an edge of TXEN, the hold signals, PAD or sense kicks them past the rails. A
+# quiet net keeps two slots from a loud one where their spans meet, and 2 um between trunks; so does each pair
+# listed apart.
+set quiet_nets {detect detect_load detect_low clear hold_stack sense sense_load}
+set loud_nets {TXEN trk_hold trk_hold_b trk_return PAD trk PGATE0 PGATE1 PGATE2 PGATE3 PGATE4 NGATE0 NGATE1 NGATE2 NGATE3 NGATE4}
+set apart_pairs {{sense sense_load} {sense follow}}
+proc apart {net other} {
+    global quiet_nets loud_nets apart_pairs
+    if {[list $net $other] in $apart_pairs || [list $other $net] in $apart_pairs} { return 1 }
+    return [expr {($net in $quiet_nets && $other in $loud_nets) || ($net in $loud_nets && $other in $quiet_nets)}]
+}
+
 # A trunk may pass over devices on metal 4. It needs room only where it drops into a channel, clear of
 # every stub column of that band, and it stays right of the supply and pad straps.
 set trunk_x [dict create]
@@ -401,7 +424,9 @@ foreach net $trunked {
                 foreach column $xs { if {abs($column - $x) < 0.75} { set clash 1 } }
             }
         }
-        dict for {other column} $trunk_x { if {abs($column - $x) < 0.8} { set clash 1 } }
+        dict for {other column} $trunk_x {
+            if {abs($column - $x) < ([apart $net $other] ? 2.0 : 0.8)} { set clash 1 }
+        }
         if {!$clash} break
         set x [expr {$x + 0.05}]
     }
@@ -424,20 +449,36 @@ foreach band {N nw VDD} {
         if {$net in [dict get $leg_nets $band]} { set hi $leg_end }
         lappend intervals [list $net $lo $hi]
     }
-    set ends {}
+    # tracks of each slot as {net lo hi}
+    set held {}
     foreach net [dict get $leg_nets $band] {
-        dict set slots $band,$net [llength $ends]
-        lappend ends $leg_end
+        dict set slots $band,$net [llength $held]
+        lappend held [list [list $net -0.6 $leg_end]]
     }
     foreach interval [lsort -real -index 1 $intervals] {
         lassign $interval net lo hi
         if {$net in [dict get $leg_nets $band]} continue
         set slot 0
-        while {$slot < [llength $ends] && [lindex $ends $slot] > $lo - 0.6} { incr slot }
-        if {$slot == [llength $ends]} { lappend ends $hi } else { lset ends $slot $hi }
+        while 1 {
+            set clash 0
+            foreach track [lindex $held $slot] {
+                if {[lindex $track 2] > $lo - 0.6} { set clash 1 }
+            }
+            foreach near [list [expr {$slot - 2}] [expr {$slot - 1}] [expr {$slot + 1}] [expr {$slot + 2}]] {
+                if {$near < 0} continue
+                foreach track [lindex $held $near] {
+                    lassign $track other other_lo other_hi
+                    if {[apart $net $other] && $other_lo < $hi && $other_hi > $lo} { set clash 1 }
+                }
+            }
+            if {!$clash} break
+            incr slot
+        }
+        while {$slot >= [llength $held]} { lappend held {} }
+        lset held $slot [concat [lindex $held $slot] [list [list $net $lo $hi]]]
         dict set slots $band,$net $slot
     }
-    dict set slot_count $band [llength $ends]
+    dict set slot_count $band [llength $held]
 }
 
 # FLOORPLAN IN Y
@@ -447,7 +488,7 @@ foreach band {N nw VDD} {
 proc extents {shape} {
     set half [expr {[dict get $shape finger] / 2.0 + [dict get $shape reach]}]
     set far [expr {[dict get $shape alternate] ? 0.25 : 0.2}]
-    if {[dict exists $shape well]} { set far 1.63 }  ;# n+ ring, then the p+ ring on the band edge
+    if {[dict exists $shape inwell]} { set far 1.63 }  ;# n+ ring, then the p+ ring on the band edge
     return [list [expr {$half + 0.52}] [expr {$half + $far}]]
 }
 
@@ -789,10 +830,11 @@ foreach device $devices {
     pin $band $drain m2 $xd $yd
     pin $band $source m2 $xs $ys
 
-    # The trk well runs under the channel's top tracks. Its n+ ring meets the drain bar at the drain stub.
+    # The return well runs under the channel's top tracks. Its n+ ring meets the first device's drain bar at
+    # the drain stub and reaches round every later device of the row.
     if {[dict exists $shape well]} {
         set y_ring [expr {$cy - [dict get $shape finger] / 2.0 - [dict get $shape reach] - 0.8}]
-        if {$y_ring - $well_inset < $low + 0.3} { error "$name: the channel is too low for a trk well" }
+        if {$y_ring - $well_inset < $low + 0.3} { error "$name: the channel is too low for the return well" }
         ring p [expr {$xd - $well_inset}] [expr {$y_ring - $well_inset}] $ring_right $y_nw_band
         ring n $xd $y_ring $inner_right [expr {$y_nw_band - $well_inset}]
         via1_at $xd $yd
