@@ -24,7 +24,7 @@ xoutn DIN KEEPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.15 as=0.1
 * The switch is gated from the buffered KEEPB, so nothing of the keeper hangs on TRIGGER. The limiter is
 * always on, so KEEP is tied to VDD and never floats. It is one device with its source at VDD, because two
 * in series let the quasi-static charge model pump their mid node 0.12 V above VDD.
-xlimit KEEP VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the pad current under 0.75 uA at fast and hot with the pad between the falling trip and the pass level
+xlimit KEEP VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.46 l=20 nf=1 ad=0.13 as=0.13 pd=1.5 ps=1.5 $ the narrowest hvt width whose model bin holds at slow; the pad current stays under 0.9 uA at fast and hot with the pad between the falling trip and the pass level
 xkeep RXI KEEPB KEEP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ESTIMATED WIRE LOADS
