@@ -27,18 +27,21 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-# slow and hot, fast and hot at low supply, slow and cold at high supply
+# slow and hot, fast and hot at low supply, slow and cold at high supply: NAME:CORNER:VDD:TEMP, where CORNER is the
+# locked corner whose process and models the crossing takes. `make -j 3 crossings` runs the three side by side.
+# A missed row is recorded in the log with signoff's exit status, not stopped on.
 CROSSINGS := ss_1v62_85c:ss_1v62_m40c:1.62:85 ff_1v62_85c:ff_1v98_85c:1.62:85 ss_1v98_m40c:ss_1v62_m40c:1.98:-40
 BLOCK_BENCHES := output_stage_block predriver_block receiver_block
+CROSSING_LOGS := $(foreach crossing,$(CROSSINGS),build/crossings/$(word 1,$(subst :, ,$(crossing))).txt)
 
-crossings:
+crossings: $(CROSSING_LOGS)
+	@for log in $(CROSSING_LOGS); do echo "crossing: $$log"; done
+
+build/crossings/%.txt:
 	@mkdir -p build/crossings
-	@for crossing in $(CROSSINGS); do \
-	  set -- $$(echo $$crossing | tr ':' ' '); \
-	  signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner $$2 --at vdd=$$3 --at temp=$$4 --samples 0 \
-	    --out build/crossings/$$1 > build/crossings/$$1.txt 2>&1 || exit 1; \
-	  echo "crossing $$1: build/crossings/$$1.txt"; \
-	done
+	@set -- $$(echo $(filter $*:%,$(CROSSINGS)) | tr ':' ' '); \
+	  signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner $$2 --at vdd=$$3 --at temp=$$4 --samples 0 -j 3 \
+	    --out build/crossings/$$1 > $@.part 2>&1; echo "signoff sim exit status $$?" >> $@.part; mv $@.part $@
 
 clean:
 	rm -rf build

@@ -44,10 +44,11 @@ cfar far 0 10p
 
 * FRONT-END MODULE
 * connects at 30 ns, 20 ns after OE falls, and drives the far end from 0 to vpad_max in 1 ns. It lets go of
-* the high line at 40 ns and connects again at 160 ns, 20 ns after the second OE fall, with the same edge.
-vmodule module_src 0 pwl(0 0 30n 0 31n {vpad_max} 100n {vpad_max} 101n 0 160n 0 161n {vpad_max})
+* the high line at 40 ns and connects again at 170 ns, 30 ns after the second OE fall, with the same edge, so
+* a TRK that stalls after that fall reads past the 20 ns limit by how long it stalls, up to 30 ns.
+vmodule module_src 0 pwl(0 0 30n 0 31n {vpad_max} 100n {vpad_max} 101n 0 170n 0 171n {vpad_max})
 rmodule module_src module_out 50
-vmodule_on module_ctl 0 pwl(0 0 30n 0 30.1n 1 40n 1 40.1n 0 160n 0 160.1n 1)
+vmodule_on module_ctl 0 pwl(0 0 30n 0 30.1n 1 40n 1 40.1n 0 170n 0 170.1n 1)
 smodule module_out far module_ctl 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0.1 ron=0.05 roff=1e12
 
@@ -58,7 +59,7 @@ smodule module_out far module_ctl 0 bench_switch
 set num_threads=1
 set filetype=ascii
 * 10 ps steps, because the leg mid nodes spike for about 50 ps when PGATE rises
-tran 10p 170n 0 10p
+tran 10p 180n 0 10p
 meas tran vdd_level find v(vdd) at=5n
 let half = vdd_level/2
 let trk_level = vdd_level - 0.2

@@ -121,8 +121,8 @@ and repaired, except where the fix column says otherwise.
        inner nodes were pumped 0.8 V above VDD.
      - serious
      - The keeper is one 0.42/0.15 um switch gated from KEEPB, a buffered
-       copy of the trigger, in series with an always-on 0.42/20 um limiter
-       whose source is at VDD. The trigger's input and switch were shrunk
+       copy of the trigger, in series with an always-on 0.46/20 um hvt
+       limiter whose source is at VDD. The trigger's input and switch were shrunk
        and the blocker widened to 2 um.
      - receiver bench, project rows receive_delay_rise,
        receive_delay_fall and receive_edge_errors at every corner and in
@@ -169,10 +169,11 @@ and repaired, except where the fix column says otherwise.
        device outleaked its sink.
      - serious
      - The sense device is a 2/1 um lvt PMOS, leaking a third of its sink
-       at ff. The band return device is 4/0.18 um in a well of its own
-       tied to TRK, and it conducts with the pad at VDD. Its supply side is
-       gated by trk_hold, so it is off only while the transmit pull-down
-       holds TRK.
+       at ff. The band return device is 4/0.18 um in a well of its own,
+       held at the higher of VDD and TRK, and it conducts with the pad at
+       VDD. Its supply side is gated by trk_hold, so it is off only while
+       the transmit pull-down holds TRK. A sense left high by a received
+       high is cleared in normal transmit (case S3 below).
      - release bench, rows trk_release_ns and release_gate_stress at every
        corner
    * - F7
@@ -203,3 +204,201 @@ and repaired, except where the fix column says otherwise.
        oxide voltage over 2.05 V, held at most VDD + 0.8 V, and the oxide
        voltage is judged again above it.
      - nwell bench, row contention_band_top; tests/test_nwell.py
+
+Review of the second cut
+------------------------
+
+The second cut of the output stage and receiver (window detector, keeper
+gated from a buffered node, TRK return gated by trk_hold) was read by one
+independent reviewer who had only the specification, the plan and the
+changed netlists. The reviewer ran schematic benches and decks of its own
+to back each case. The figures in the failing-case column are the
+reviewer's. The covering runs are ``signoff sim`` runs on the extracted
+output stage, named by bench and corner, from the run given in the
+notes (third cut) and from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the kit's model checks on, the receiver's 0.42/20 um hvt
+       limiter sits in a bin whose Pclm is negative at ss, so the macro
+       has no valid model there; signoff runs with those checks off.
+     - serious
+     - Limiter 0.46/20 um, the narrowest hvt width whose bin holds at
+       ss. The receive pad current at ff rose from 843 to 889 nA.
+     - tests/test_modelcheck.py builds the macro at tt, ss and ff with
+       the checks on; nwell bench, row nwell_pad_current
+   * - S2
+     - xreturn_band's well, tied to TRK, is forward biased 0.93 to 1.17 V
+       at every OE fall, 0.6 to 1.4 mA into the substrate, because
+       trk_return reaches VDD while TRK is still 0.
+     - serious
+     - The well is return_well, held at the higher of VDD and TRK by
+       three PMOS (gated by TRK, by sense and at VDD). On the module's
+       1 ns edge TRK still runs up to 0.46 V ahead of it for under 1 ns
+       at ff, while the device gated at VDD is below its threshold.
+     - release bench at every corner; the 0.46 V figure is from that
+       bench at ff_1v98_85c, extracted, read from its waveforms
+   * - S3
+     - OE falling 90 to 160 ns after a received high finds sense still
+       high, so xreturn_band is off and TRK stalls: 0.82 V at ss and
+       1.22 V at tt 20 ns after OE falls.
+     - serious
+     - xsense_clear, gated by trk_hold under xsense_top, clears sense in
+       normal transmit. The release bench now also lets OE fall 90 ns
+       after the pad fell from a received high.
+     - release bench, rows trk_release_ns and release_gate_stress at
+       every corner; on a copy without xsense_clear that bench read
+       25.98 ns and 2.391 V at tt_1v80_25c (schematic)
+   * - S4
+     - NW sits up to 0.43 V below VDD in receive with the pad just below
+       VDD at -40 C (up to 0.23 V at 85 C).
+     - minor
+     - Not mended. NW below VDD reverse biases every junction to it, and
+       the tie stays under 1 Mohm there; no row judges NW against VDD.
+     - nwell bench, rows nwell_tie and nwell_forward_bias
+   * - S5
+     - pu_mid rises 0.4 to 0.67 V above VDD on received rising edges,
+       with a tiny charge, on the first cut too.
+     - minor
+     - Not mended. The oxide voltages through those edges stay under
+       2.05 V.
+     - recovery bench, row recovery_gate_stress
+   * - S6
+     - With the pad parked at 0.73 to 0.78 V, the receiver draws 22 to
+       26 uA through xextra at ff.
+     - minor
+     - Not mended. xextra at L of 1.2 um cut the peak by about a quarter
+       but took 25 to 30% off the hysteresis at every corner. A parked
+       pad between the trips is outside the idle-current row, which holds
+       the pad low and at vext.
+     - receiver-alone DC sweeps of the pad at tt, ss and ff (hand-run
+       decks, not kept): peaks of 17.4, 7.5 and 30.7 uA
+   * - S7
+     - OE rising with the pad floating at 3.63 V at ff, 1.62 V, 85 C kicks
+       detect to 2.069 V with xdetect_bot at L of 0.15 um (2.042 V at
+       0.5 um), and xpu_up0 sees 2.108 V there, as on the first cut.
+     - minor
+     - Not mended. That supply and corner pair is a crossing outside the
+       locked corners. The datasheet is to state that OE rises only with
+       the pad at or below VDD.
+     - recovery bench at the three locked corners (OE 20 ns after the
+       module lets go of a high line); not covered at the crossing
+   * - S8
+     - On received edges at 1.98 V, xextra, xkeepbp and xkeepbn see
+       2.051 to 2.061 V.
+     - minor
+     - Not reproduced: with the 0.42/20 um limiter the worst on the
+       module's edges is 2.0325 V (xoutp) at ff, and 2.037 V with a
+       resistor limiter that was tried; the 0.46/20 um limiter was not
+       run this way. Only the bench's stiff 10 ohm steps of the pad reach
+       over 2.05 V, so no row was added.
+     - receiver bench at ff_1v98_85c with its nodes saved and
+       tools/gatepeak.py on that raw, module-edge window only (not kept)
+
+Review of the third cut
+-----------------------
+
+The third cut (return_well, xsense_clear, the detector's capacitor and
+sizes, the 0.46/20 um limiter) was read by one independent reviewer who had
+only the specification, the plan and the change. The reviewer simulated
+the schematic with benches and decks of its own, built from the project's
+run decks, against the netlists before and after the change. The failing
+cases and their figures are the reviewer's; the hand runs named in the
+last column are the reviewer's decks rerun here on the final netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Entering contention (OE high, DOUT high, the module steps the far
+       end from VDD to 3.63 V in 1 ns through 50 ohm) leaves xpu_up0 over
+       2.05 V for 16.0 ns at ss and 11.7 ns at ff, against 3.0 and
+       1.85 ns before, with peaks of 2.375 and 2.54 V. The flag is slower
+       with the capacitor on detect_low, and the old trk-tied well had
+       lifted trk through its forward-biased junction.
+     - serious
+     - xreturn_lift, a 4/0.35 um PMOS from trk_return to trk with its gate
+       on trk, lifts trk towards VDD as soon as trk_hold falls: 9.7 ns at
+       ss and 6.2 ns at ff, peaks unchanged. Not mended to the old
+       figures. The specification's oxide limit holds the pad at 3.63 V
+       DC, which the stress bench meets; the transient entry has no row,
+       and the plan keeps the pad out of the contention band while OE is
+       high.
+     - hand runs of the reviewer's contention deck at ss_1v62_m40c and
+       ff_1v98_85c (schematic, not kept); no bench
+   * - T2
+     - OE rising from a low pad at ff: trk falls in about 150 ps and kicks
+       sense to -0.153 V, so xwell_sense and xsense see 2.133 V (2.5 V
+       before the change).
+     - minor
+     - Not mended; no bench takes OE up from a low pad with a gate-voltage
+       post step. The size comment on xsense_top no longer claims 50 mV.
+     - the reviewer's enable deck at ff_1v98_85c (schematic); no bench
+   * - T3
+     - On a received 3.63 V edge trk runs 0.336 V (ff) and 0.340 V (ss)
+       above return_well, 0.534 V at ss with an estimated 15 fF of well
+       capacitance.
+     - minor
+     - Not mended. A 4 um and a 4/0.35 um lvt xwell_trk gave 0.332 and
+       0.317 V at tt, because the device conducts only a threshold above
+       VDD. Extracted, the figure is 0.46 V for under 1 ns at ff.
+     - release bench waveforms (see the notes, third cut); no row
+   * - T4
+     - Receive leakage at ff, 1.62 V rose from 102 to 258 nA through
+       xwell_vdd and xwell_sense, off at L of 0.15 um with 2 V across
+       them.
+     - minor
+     - Both at L of 0.5 um: 102 nA on the same deck.
+     - leakage bench, locked row leakage at ff_1v98_85c
+   * - T5
+     - The 0.46/20 um limiter raises the receive pad current at middle
+       levels: 885 nA at ff (838 nA before), 897 nA at ff, 1.98 V,
+       -40 C, and no mismatch run holds this figure. The reviewer also
+       asked whether the model-bin reason holds, since signoff loads the
+       continuous models.
+     - minor
+     - Kept. tools/modelcheck.py loads the kit's combined library, whose
+       corner sections include the same continuous model files that
+       signoff includes, and it stops at ss with 0.42 um.
+     - nwell bench, row nwell_pad_current; tests/test_modelcheck.py
+   * - T6
+     - The transmit enable (OE rising to the pad at half swing, DOUT
+       high) is 4.41 ns at ss and 2.87 ns at ff, against 2.91 and
+       1.47 ns before.
+     - minor
+     - Kept; within the plan's 10 ns enable time, which has no row.
+     - recovery bench, rows first_rise_after_receive and
+       first_fall_after_receive
+   * - T7
+     - The contention band's top edge at ff moved from 2.40 to 2.44 V.
+     - minor
+     - Kept; contention_band_top is met at every corner.
+     - nwell bench, row contention_band_top
+   * - T8
+     - The release bench's second release read about 20.9 ns for a stall
+       of any length, because the module's edge at 160 ns lifted trk.
+     - minor
+     - The module now reconnects 30 ns after the second OE fall, so a
+       stall reads up to 30 ns.
+     - release bench, row trk_release_ns
+   * - T9
+     - Three size comments claimed more than the netlist gives: trk_return
+       within 50 mV of VDD (53 and 59 mV), trk back within 5 ns (5.34 ns
+       at ss), sense within 50 mV of ground.
+     - minor
+     - The comments now state what the runs give.
+     - read of ip/bvp_output_stage.sp

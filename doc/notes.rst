@@ -125,6 +125,20 @@ Receiver
   limiters in series halved that, but the quasi-static charge model pumped
   their mid node to 2.096 V when KEEP fell at ff (recovery bench), so one
   limiter is kept.
+- With the kit's model checks on (tools/modelcheck.py), the 0.42/20 um
+  hvt limiter stopped the macro's operating point at ss with "Pclm is not
+  positive": at 0.42 um it sits in the narrowest pfet bin, where the slow
+  corner's parameters drive Pclm below zero. Single-device runs of the same
+  check failed at ss for the hvt device at 0.42 um (L of 8, 10, 12, 15 and
+  20 um) and 0.44 um, and for the regular-threshold device at 0.42/20 um.
+  The hvt device passes from 0.46 um, and 20 um is the longest length the
+  kit bins, so the limiter is now 0.46/20 um. A 0.35/500 um xhigh_po
+  resistor with a 5/5 um MIM capacitor on KEEP was also tried, and the
+  nwell bench read 519 nA at ff against 889 nA for 0.46/20 um (both
+  ``signoff sim`` runs of the nwell bench at ff_1v98_85c). It was not
+  taken: ngspice gives that resistor the same current at 25 and 85 C, so it
+  drops the kit's temperature coefficient, and it would be the macro's only
+  kit passive. The 0.46/20 um device keeps the row with 11% to spare.
 
 Output stage layout
 -------------------
@@ -201,8 +215,8 @@ are the extent that ``make layout`` prints. Figures on the macro come from
   whose height already covers its 4 um fingers, and xsense_top to the
   bottom row beside its sink. The stage is now 64.1 by 59.1 um (signoff
   gives 3,798 um² against 3,302 um² for the first cut).
-- Open: the extracted stage kicks the detector's weakly held nodes when
-  OE falls. In the release bench at ff_1v98_85c, detect_low falls to
+- Open at the second cut, mended in the third cut below: the extracted
+  stage kicks the detector's weakly held nodes when OE falls. In the release bench at ff_1v98_85c, detect_low falls to
   -0.38 V against 0.006 V on the schematic, and xkeep sees 2.389 V between
   its gate and detect_low (2.188 V at tt_1v80_25c). Through xblock and xdetect_top the kick
   reaches detect_load (-0.35 V). detect_low is held only by the 0.42/2 um
@@ -213,9 +227,10 @@ are the extent that ``make layout`` prints. Figures on the macro come from
   TXEN to supply or leg-gate tracks gave 2.244 V for 1.4 um more height,
   so it was not kept. The row release_gate_stress already stood in
   signoff/pending for the leg spike.
-- Open: trk_return has no DC path in transmit once the pad is above the
-  detector's trip, because xreturn_pad, xreturn_band and xreturn_rx are
-  all off. It follows trk and the pad only through capacitance, and its
+- Open at the second cut, mended since xreturn_rx is gated by trk_hold,
+  which the flag drops in contention: trk_return had no DC path in transmit
+  once the pad was above the detector's trip, because xreturn_pad,
+  xreturn_band and xreturn_rx were all off. It followed trk and the pad only through capacitance, and its
   15.4 fF of wiring (mostly to VDD, VSS and TXEN) holds it lower than on
   the schematic. In the nwell bench at a pad of 3.62 V it reaches 1.64 V
   at tt_1v80_25c and 1.59 V at ss_1v62_m40c, against 1.88 V and 1.91 V on
@@ -223,8 +238,81 @@ are the extent that ``make layout`` prints. Figures on the macro come from
   an earlier arrangement, with 16.6 fF on the node, it saw 2.18 V at
   tt_1v80_25c and contention_band_top_over_vdd_v read 1.82 V (at most
   0.8 V). Putting xreturn_rx last in its row, next to the trunks, took the
-  wiring from 18.5 fF to 15.4 fF. The cause lies in the circuit, and it is
-  not mended here.
+  wiring from 18.5 fF to 15.4 fF. The cause lay in the circuit, and the
+  layout alone did not mend it.
+
+Third cut, drawn and extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These were met while the findings of the independent review of the second
+cut (see the design review) were mended and the kicks of the extracted stage
+were chased. Figures come from ``signoff sim signoff/badvoltpad.toml BENCH
+--corner CORNER --samples 0`` on the extracted stage unless an entry says
+schematic (``--schematic``) or hand run. A hand run is ngspice on a copy of
+a run folder's deck and extracted netlist with one device or capacitor
+changed, 0 to 53 ns of the release bench, which is how the causes were
+separated.
+
+- xreturn_band's well, tied to trk, was forward biased at every OE fall,
+  because xreturn_rx brings trk_return to VDD while the transmit pull-down
+  still holds trk at 0 (the review read 0.93 to 1.17 V and 0.6 to 1.4 mA).
+  The well is now return_well, held at the higher of VDD and trk by
+  xwell_vdd (gated by trk), xwell_sense (gated by sense, for the band where
+  trk sits near VDD) and xwell_trk (gated at VDD). On the module's 1 ns edge
+  trk still runs ahead of the well while xwell_trk is below its threshold:
+  0.335 V at tt_1v80_25c on the schematic and 0.46 V for under 1 ns at
+  ff_1v98_85c extracted (release bench). A 4 um xwell_trk gave 0.332 V and
+  a 4/0.35 lvt device 0.317 V at tt_1v80_25c (schematic), so the 2/0.15 um
+  device was kept.
+- With OE falling 90 ns after a received high, sense was still high from
+  that high, because only the 30 nA sink pulls it down, so xreturn_band
+  stayed off and trk took 25.98 ns to return, with 2.391 V on an oxide
+  (release bench with that case added, tt_1v80_25c, schematic, on a copy
+  without the fix). xsense_clear, gated by trk_hold under xsense_top,
+  clears sense in normal transmit: 3.66 ns and 1.878 V on the same run.
+- The extracted stage kicked the detector's and hold gate's weakly held
+  nodes past the rails on the TXEN edges, which the schematic did not show.
+  In order, at ff_1v98_85c (release and recovery benches, worst oxide):
+  the second-cut layout with the return well gave 2.182 and 2.183 V
+  (xclear_n, detect_low lifted at OE rise, 5.7 fF of wiring to TXEN on
+  adjacent tracks); keeping those nodes a slot from TXEN, the hold signals
+  and the leg gates gave 2.071 and 2.102 V (sense pushed to -0.12 V by
+  7.6 fF to PAD as the pad fell); with sense kept from PAD, 2.071 and
+  2.071 V; a 2/1 um PMOS capacitor on detect_low, 2.100 and 2.065 V (clear
+  lifted at OE fall); xreceive_set 0.42/0.5 um and a 4/1 um capacitor, 2.081
+  and 2.081 V. Hand runs then showed that the remaining 2.3 fF from TXEN
+  gave 0.074 V of the kick on detect_low, and that 1.4 fF from trk_hold_b
+  pushed clear at OE fall. The fix taken is xreceive_set back at
+  0.84/0.15 um, so it holds detect_low through most of the TXEN rise, an
+  8/1 um capacitor on detect_low, xclear_p at 1.5 um, and quiet nets kept
+  two slots and 2 um of trunk from loud ones. That exposed three more:
+  sense_load held 2.14 V across xsense_clear after the module's edge,
+  coupled from sense through 5.9 fF (the sink takes 100s of ns to drain
+  it; on the schematic it peaks at 1.47 V); trk_return rose to 2.078 V
+  while the lifter fought xreturn_band before sense rose (xreturn_rx
+  widened from 8 to 16 um); and sense fell to -0.079 V through 7.4 fF to
+  follow, and detect_load to -0.091 V through 4.4 fF from TXEN to detect.
+  sense/sense_load and sense/follow are now kept apart, detect and
+  detect_load are quiet, and sense is held by xsense_top at 1/0.25 um and
+  xsense_clear at 1/0.15 um. Both rows are then met at ff_1v98_85c,
+  2.0478 and 2.0493 V, on pre-driver devices.
+- The independent review of this change found that xwell_vdd and
+  xwell_sense, off with 2 V across them at L of 0.15 um, carried 156 nA of
+  the lifter's current at ff, 1.62 V (receive leakage 258 nA against
+  102 nA before). At L of 0.5 um the leakage is back to 102 nA (hand run
+  of the leakage bench on the schematic). It also found that entering
+  contention (the module stepping a transmitted high to 3.63 V through
+  50 ohm) now leaves the upper pull-up over 2.05 V for 16 ns at ss
+  against 3 ns before, because the old trk-tied well had lifted trk
+  through its forward-biased junction. xreturn_lift, a 4/0.35 um PMOS from
+  trk_return to trk with its gate on trk, now does that lift on purpose:
+  9.7 ns at ss (hand run, schematic). A faster flag (xdetect 4 um, xblock
+  1.5 um) took the figure from 16.0 to 12.7 ns on its own, but was not
+  taken, because it would move the extracted kicks again.
+- Each separation costs channel height or width: the stage grew from
+  64.1 by 59.1 um (3,798 um² at the second cut, 3,973 um² with xnw_trk at
+  80 um) to 79.9 by 65.6 um (5,258 um²). The area goal of 4,000 um² is
+  missed and stands in signoff/pending.
 
 Benches
 -------

@@ -31,16 +31,17 @@ xlift trk VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd
 xtrk_pull_top trk VDD trk_pull VSS sky130_fd_pr__nfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ about 20 ohm with the bottom device, holds trk under 0.1 V on a code 15 edge
 xtrk_pull_bot trk_pull trk_hold VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 * The return devices discharge about 0.6 pF of trk as the pad falls 3.63 V in 1 ns, and lift trk from 0 to VDD
-* within 5 ns of OE falling with the pad left at VDD.
+* within 3 to 8 ns of OE falling with the pad left at VDD (release bench).
 xreturn_pad trk PAD trk_return nw sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * xreturn_band has a well of its own, return_well, held at the higher of VDD and trk. Its gate stays at 0 while nw
 * follows the pad up to VDD + 0.55 V at slow and -40 C, which a bulk on nw would put across the oxide, and a well
 * tied to trk alone was forward biased by trk_return at every OE fall, when trk_return reaches VDD with trk at 0.
 xreturn_band trk sense trk_return return_well sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwell_vdd return_well trk VDD return_well sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties the well to VDD while trk is low
-xwell_sense return_well sense VDD return_well sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties it to VDD in the band, where trk sits near VDD and neither other device conducts
+xwell_vdd return_well trk VDD return_well sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties the well to VDD while trk is low; 0.5 um long, because off with 2 V across it at 0.15 um it leaked 100 nA of the lifter's current at fast and hot
+xwell_sense return_well sense VDD return_well sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties it to VDD in the band, where trk sits near VDD and neither other device conducts; long for the same leak
+xreturn_lift trk trk trk_return return_well sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts trk from 0 towards VDD as soon as trk_hold falls in contention, where sense is already high; off once trk is above VDD
 xwell_trk return_well VDD trk return_well sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties it to trk once trk is a threshold above VDD; it carries only junction and well charge
-xreturn_rx trk_return trk_hold VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ off only while the transmit pull-down holds trk; wide, so the lifter's current through xreturn_band, before sense rises on a fast pad edge, lifts trk_return less than 50 mV above VDD
+xreturn_rx trk_return trk_hold VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ off only while the transmit pull-down holds trk; wide, so the lifter's current through xreturn_band, before sense rises on a fast pad edge, lifts trk_return only about 50 to 60 mV above VDD
 
 * N-WELL BIAS
 xnw_vdd nw PAD VDD nw sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 24 times xfollow_up, so it still ties nw when the follower takes over
@@ -81,7 +82,7 @@ xhold_n trk_hold trk_hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0
 * and its leak with the pad at VDD stays under a third of the sink at fast and 85 C.
 xsense sense VDD PAD nw sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsense_fast sense VDD PAD nw sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts sense with a fast pad edge, so xreturn_band lets go before trk has to follow
-xsense_top sense VDD sense_load VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with xsense_clear holds sense within 50 mV of ground through transmit pad edges; sense_load stays under 1.4 V at fast with the pad at 3.63 V
+xsense_top sense VDD sense_load VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with xsense_clear holds sense near ground through transmit pad edges, though an OE rise from a low pad still kicks it to -0.15 V at fast; sense_load stays under 1.4 V at fast with the pad at 3.63 V
 xsense_sink sense_load bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense_clear sense_load trk_hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears sense under xsense_top in transmit, so a sense left high by a received high cannot hold xreturn_band off at the next OE fall
 * L of 16 rather than 20, because the kit's nfet model returns NaN at L of 20 with Vds of 0 at slow and -40 C.

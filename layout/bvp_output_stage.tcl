@@ -18,9 +18,10 @@ set devices {
     {xfollow_up     pfet_01v8_lvt  0.5   1     1   follow      PAD         VDD         nw   lower}
     {xtrk_pull_top  nfet_01v8      100   0.18  20  trk         VDD         trk_pull    VSS  upper}
     {xtrk_pull_bot  nfet_01v8      100   0.15  20  trk_pull    trk_hold    VSS         VSS  upper}
-    {xwell_vdd      pfet_01v8      2     0.15  1   return_well trk         VDD         return_well upper}
+    {xwell_vdd      pfet_01v8      2     0.5   1   return_well trk         VDD         return_well upper}
     {xreturn_band   pfet_01v8      4     0.18  1   trk         sense       trk_return  return_well upper}
-    {xwell_sense    pfet_01v8      1     0.15  1   return_well sense       VDD         return_well upper}
+    {xwell_sense    pfet_01v8      1     0.5   1   return_well sense       VDD         return_well upper}
+    {xreturn_lift   pfet_01v8      4     0.35  1   trk         trk         trk_return  return_well upper}
     {xwell_trk      pfet_01v8      2     0.15  1   return_well VDD         trk         return_well upper}
     {xfollow_top    nfet_01v8      0.42  0.5   1   follow      VDD         follow_load VSS  lower}
     {xbias_n        nfet_01v8      2     0.5   1   bias        bias        VSS         VSS  lower}
@@ -836,6 +837,17 @@ foreach device $devices {
         set y_ring [expr {$cy - [dict get $shape finger] / 2.0 - [dict get $shape reach] - 0.8}]
         if {$y_ring - $well_inset < $low + 0.3} { error "$name: the channel is too low for the return well" }
         ring p [expr {$xd - $well_inset}] [expr {$y_ring - $well_inset}] $ring_right $y_nw_band
+        # Where an edge of this ring ends on the band ring, the kit's contact strip stops 0.3 um short of it,
+        # closer than the contact spacing to the band ring's own strip. That end is left as p+ tap under li.
+        foreach {x1 y1 x2 y2} [list [expr {$ring_right - 0.7}] [expr {$y_ring - $well_inset - 0.085}] \
+                [expr {$ring_right - 0.085}] [expr {$y_ring - $well_inset + 0.085}] \
+                [expr {$xd - $well_inset - 0.085}] [expr {$y_nw_band - 0.7}] \
+                [expr {$xd - $well_inset + 0.085}] [expr {$y_nw_band - 0.085}]] {
+            box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+            erase psc
+            paint psd
+            paint li
+        }
         ring n $xd $y_ring $inner_right [expr {$y_nw_band - $well_inset}]
         via1_at $xd $yd
     }
