@@ -311,7 +311,7 @@ separated.
   taken, because it would move the extracted kicks again.
 - Each separation costs channel height or width: the stage grew from
   64.1 by 59.1 um (3,798 um² at the second cut, 3,973 um² with xnw_trk at
-  80 um) to 79.9 by 65.6 um (5,258 um²). The area goal of 4,000 um² is
+  80 um) to 5,258 um² (signoff's figure). The area goal of 4,000 um² is
   missed and stands in signoff/pending.
 
 Benches

@@ -17,94 +17,104 @@ name = "ss_1v62_m40c"
 name = "delay"
 figure = "transmit.delay_ns"
 max = 4
+unit = "ns"
 
 [[spec]]
 name = "margin"
 figure = "receiver.margin_mv"
 min = 150
-corners = ["ss_1v62_m40c"]
-samples = 2
+unit = "mV"
 
 [[spec]]
 name = "leak"
 figure = "leakage.current_na"
 max = 1000
-at = { vdd = [1.62, 1.98] }
+unit = "nA"
+
+[[spec]]
+name = "trip"
+figure = "receiver.trip_v"
+min = 0.5
+max = 1.1
+unit = "V"
+"""
+
+VALUES = """row,where,value,unit,netlist
+delay,tt_1v80_25c,1.25,ns,schematic
+delay,ss_1v62_m40c,2.5,ns,schematic
+margin,ss_1v62_m40c,300,mV,schematic
+margin,ss_1v62_m40c sample 1,280,mV,schematic
+margin,ss_1v62_m40c sample 2,290,mV,schematic
+leak,tt_1v80_25c vdd=1.62,30,nA,schematic
+leak,tt_1v80_25c vdd=1.98,60,nA,schematic
+leak,ss_1v62_m40c vdd=1.62,70,nA,schematic
+leak,ss_1v62_m40c vdd=1.98,40,nA,schematic
+trip,tt_1v80_25c,0.8,V,schematic
+trip,ss_1v62_m40c sample 1,0.9,V,schematic
+trip,ss_1v62_m40c sample 2,0.7,V,schematic
 """
 
 
-def write(run, bench, folder, log, text):
-    path = run / "spec" / bench / folder
-    path.mkdir(parents=True, exist_ok=True)
-    (path / log).write_text(text)
-
-
 @pytest.fixture
-def project(tmp_path):
+def run(tmp_path):
     (tmp_path / "signoff").mkdir()
     config = tmp_path / "signoff" / "design.toml"
     config.write_text(CONFIG)
-    run = tmp_path / "run"
-    write(run, "transmit", "tt_1v80_25c", "command.log", "delay_ns = 1.25\n")
-    write(run, "transmit", "ss_1v62_m40c", "command.log", "delay_ns = 2.5\n")
-    write(run, "receiver", "ss_1v62_m40c", "run.log", "margin_mv = 300\n")
-    write(run, "receiver", "ss_1v62_m40c_sample_1", "run.log", "margin_mv = 280\n")
-    write(run, "receiver", "ss_1v62_m40c_sample_2", "run.log", "margin_mv = 290\n")
-    for corner in ("tt_1v80_25c", "ss_1v62_m40c"):
-        write(run, "leakage", corner, "run.log", "current_na = 9999\n")
-        write(run, "leakage", corner + "_vdd_1.62", "run.log", "current_na = 30\n")
-        write(run, "leakage", corner + "_vdd_1.98", "run.log", "current_na = 60\n")
-    return config, run
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES)
+    return config, values
 
 
-def test_known_table(project):
-    config, run = project
-    lines = results_table.table(run, [config]).splitlines()
+def test_known_table(run):
+    config, values = run
+    lines = results_table.table(values, config).splitlines()
     assert lines[0] == "| row | limit | tt_1v80_25c | ss_1v62_m40c |"
-    assert lines[2] == "| delay | at most 4 | 1.25 | 2.5 |"
-    # the lowest sample of a min row, and no cell at a corner the row does not judge
-    assert lines[3] == "| margin | at least 150 |  | 280 (3 runs) |"
-    # only the supply variants of a row with at, the higher of the two for a max row
-    assert lines[4] == "| leak | at most 1000 | 60 (2 runs) | 60 (2 runs) |"
+    assert lines[2] == "| delay | at most 4 ns | 1.25 | 2.5 |"
+    # the lowest of a min row's samples, and an empty cell at a corner with no value
+    assert lines[3] == "| margin | at least 150 mV |  | 280 (3 values) |"
+    # the higher supply end of a max row, whichever of the two it is
+    assert lines[4] == "| leak | at most 1000 nA | 60 (2 values) | 70 (2 values) |"
+    # both ends of a row with a min and a max
+    assert lines[5] == "| trip | at least 0.5, at most 1.1 V | 0.8 | 0.7 to 0.9 (2 values) |"
 
 
-@pytest.mark.parametrize("values", [(1.0, 3.0), (3.0, 1.0)])
-def test_worst_of_a_max_row_in_both_orders(values):
-    assert results_table.worst(list(values), {"name": "r", "max": 4}) == 3.0
+@pytest.mark.parametrize("numbers", [(1.0, 3.0), (3.0, 1.0)])
+def test_worst_of_a_max_row_in_both_orders(numbers):
+    assert results_table.worst(list(numbers), {"name": "r", "max": 4}) == 3.0
 
 
-@pytest.mark.parametrize("values", [(280.0, 300.0), (300.0, 280.0)])
-def test_worst_of_a_min_row_in_both_orders(values):
-    assert results_table.worst(list(values), {"name": "r", "min": 150}) == 280.0
+@pytest.mark.parametrize("numbers", [(280.0, 300.0), (300.0, 280.0)])
+def test_worst_of_a_min_row_in_both_orders(numbers):
+    assert results_table.worst(list(numbers), {"name": "r", "min": 150}) == 280.0
 
 
-def test_a_later_line_of_the_same_name_wins(project):
-    config, run = project
-    write(run, "transmit", "tt_1v80_25c", "command.log", "delay_ns = 9.0\ndelay_ns = 1.5\nnot a figure\n")
-    assert "| delay | at most 4 | 1.5 | 2.5 |" in results_table.table(run, [config])
-
-
-def test_a_missing_figure_fails(project):
-    config, run = project
-    write(run, "transmit", "ss_1v62_m40c", "command.log", "delay_ns = garbled\n")
-    with pytest.raises(results_table.TableError, match="not printed"):
-        results_table.table(run, [config])
-
-
-def test_a_missing_run_fails_unless_pending(project, tmp_path):
-    config, run = project
-    text = config.read_text() + '\n[[spec]]\nname = "model"\nfigure = "model.error_pct"\nmax = 10\n'
-    config.write_text(text)
-    with pytest.raises(results_table.TableError, match="no run folder"):
-        results_table.table(run, [config])
+def test_a_row_without_a_value_fails_unless_pending(run, tmp_path):
+    config, values = run
+    config.write_text(CONFIG + '\n[[spec]]\nname = "model"\nfigure = "model.error_pct"\nmax = 10\n')
+    with pytest.raises(results_table.TableError, match="no value and is not pending"):
+        results_table.table(values, config)
     pending = tmp_path / "pending"
-    pending.write_text("design:spec:model  the model is not built yet\n")
-    table = results_table.table(run, [config], results_table.pending_rows(pending))
-    assert "| model | at most 10 | not run, pending | not run, pending |" in table
+    pending.write_text("design:spec:model  the model is not built yet\nmodel  not built\n")
+    table = results_table.table(values, config, results_table.pending_rows(pending))
+    assert "| model | at most 10 | not measured, pending | not measured, pending |" in table
 
 
-def test_a_garbled_configuration_fails(tmp_path):
-    config = tmp_path / "bad.toml"
-    config.write_text("[[spec]\nname = ")
-    assert results_table.main([str(tmp_path), str(config)]) == 1
-    assert results_table.main([str(tmp_path), str(tmp_path / "none.toml")]) == 1
+def test_a_garbled_value_fails(run):
+    config, values = run
+    values.write_text(VALUES + "delay,tt_1v80_25c,1.2.5,ns,schematic\n")
+    with pytest.raises(results_table.TableError, match="line 14"):
+        results_table.table(values, config)
+
+
+def test_a_file_that_is_not_a_values_file_fails(run):
+    config, values = run
+    values.write_text("name,number\ndelay,1\n")
+    assert results_table.main([str(values), str(config)]) == 1
+
+
+def test_missing_or_garbled_inputs_fail(run, tmp_path):
+    config, values = run
+    assert results_table.main([str(tmp_path / "none.csv"), str(config)]) == 1
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[spec]\nname = ")
+    assert results_table.main([str(values), str(bad)]) == 1

@@ -1,165 +1,133 @@
 #!/usr/bin/env python3
-"""Markdown table of every row's figure at each corner, read from the run folders of a signoff run.
+"""Markdown table of every row's figure at each corner, from the values.csv that a signoff run writes.
 
-signoff judges the rows; this only lays out, for the README, the figures that the benches printed in that
-run. Each row's figure BENCH.NAME is read from the bench's run folders, spec/BENCH/CORNER[_SUFFIX]/, as the
-last whole line "NAME = NUMBER" of the deck's run.log, the command bench's command.log or the post step's
-post.log. Where a row has several runs at a corner (its supply ends, or the nominal run and its mismatch
-samples), the worst one against the row's limit is shown, with the count of runs read. A row listed in the pending list as CONFIG:spec:ROW whose bench
-did not run is shown as not run; any other row without its figure is an error.
+signoff judges the rows and writes each row's value at each place it was judged (row, where, value, unit,
+netlist) to spec/values.csv in its run folder. This only lays those values out for the README: one column a
+corner, in the configuration's corner order, one line a row in the configuration's row order. Where a row has
+several values at a corner (its supply ends, or its mismatch samples), the worst against the row's limit is
+shown, or the lowest and highest for a row with both a min and a max, with the count of values. A row without a value is shown as not measured when its key NAME:spec:ROW is
+in the pending list given, and is an error otherwise; so is a value line that cannot be read.
 """
 
 import argparse
-import re
+import csv
 import sys
 import tomllib
 from pathlib import Path
-
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-LOGS = ("run.log", "command.log", "post.log")
 
 
 class TableError(Exception):
     pass
 
 
-def rows(config):
-    """The [[spec]] rows of a configuration and of the files it includes, in order."""
+def load(config):
     config = Path(config)
     if not config.is_file():
         raise TableError(f"no configuration at {config}")
     try:
-        data = tomllib.loads(config.read_text())
+        return tomllib.loads(config.read_text())
     except tomllib.TOMLDecodeError as error:
         raise TableError(f"{config}: {error}") from None
-    found = []
+
+
+def rows_and_corners(config):
+    """The [[spec]] rows and [[corner]] names of a configuration, its included file's first."""
+    data = load(config)
+    rows, corners = [], []
     include = data.get("include")
     if include:
-        found += rows(config.resolve().parent.parent / include)
-    found += data.get("spec", [])
+        rows, corners = rows_and_corners(Path(config).resolve().parent.parent / include)
+    return rows + data.get("spec", []), corners + [c["name"] for c in data.get("corner", [])]
+
+
+def values(path):
+    """{row: {corner: [value, ...]}} from a values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no values file at {path}")
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: not a values file (row, where, value)")
+        for number, line in enumerate(reader, start=2):
+            try:
+                row, where, value = line["row"], line["where"].split()[0], float(line["value"])
+            except (AttributeError, IndexError, TypeError, ValueError):
+                raise TableError(f"{path}, line {number}: cannot read {line}") from None
+            found.setdefault(row, {}).setdefault(where, []).append(value)
     return found
 
 
-def corners(config):
-    config = Path(config)
-    if not config.is_file():
-        raise TableError(f"no configuration at {config}")
-    data = tomllib.loads(config.read_text())
-    names = [corner["name"] for corner in data.get("corner", [])]
-    include = data.get("include")
-    if include:
-        names = corners(config.resolve().parent.parent / include) + names
-    return names
-
-
-def figures(folder):
-    """Every NAME = NUMBER line of a run folder's logs; a later line wins."""
-    values = {}
-    for log in LOGS:
-        path = folder / log
-        if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                match = LINE.match(line)
-                if match:
-                    values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def worst(values, row):
+def worst(numbers, row):
     """The value furthest on the failing side of the row's limit: the highest for a max, the lowest for a min."""
-    if not values:
+    if not numbers:
         raise TableError(f"row {row['name']}: no value")
     if "max" in row:
-        return max(values)
+        return max(numbers)
     if "min" in row:
-        return min(values)
+        return min(numbers)
     raise TableError(f"row {row['name']}: neither max nor min")
 
 
-def belongs(suffix, row):
-    """Whether a run folder with this suffix after the corner's name is one of the row's runs: the corner's own
-    run, its mismatch samples for a row with samples, or only its supply or parameter variants for a row with at."""
-    if row.get("at"):
-        return any(suffix.startswith(f"_{key}_") for key in row["at"])
-    if suffix == "":
-        return True
-    return bool(row.get("samples")) and re.fullmatch(r"_sample_\d+", suffix) is not None
-
-
-def cell(run, row, corner):
-    bench, _, name = row["figure"].partition(".")
-    if not name:
-        raise TableError(f"row {row['name']}: figure {row['figure']!r} is not BENCH.NAME")
-    if row.get("corners") and corner not in row["corners"]:
-        return "", 0
-    base = Path(run) / "spec" / bench
-    folders = [f for f in sorted(base.glob(f"{corner}*")) if f.is_dir() and belongs(f.name[len(corner):], row)]
-    values = []
-    for folder in folders:
-        found = figures(folder)
-        if name in found:
-            values.append(found[name])
-    if not folders:
-        raise TableError(f"row {row['name']}: no run folder for {corner} under {base}")
-    if not values:
-        raise TableError(f"row {row['name']}: {name} is not printed in any run folder for {corner} under {base}")
-    return worst(values, row), len(values)
-
-
 def limit(row):
-    unit = row.get("unit", "")
     parts = []
     if "min" in row:
         parts.append(f"at least {row['min']:g}")
     if "max" in row:
         parts.append(f"at most {row['max']:g}")
-    text = ", ".join(parts) + (f" {unit}" if unit else "")
-    return text + (" (stretch)" if row.get("stretch") else "")
+    unit = row.get("unit", "")
+    return ", ".join(parts) + (f" {unit}" if unit else "") + (" (stretch)" if row.get("stretch") else "")
 
 
 def pending_rows(path):
-    """ROW of every CONFIG:spec:ROW key in a pending list."""
+    """ROW of every NAME:spec:ROW key in a pending list."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no pending list at {path}")
     found = set()
     for line in path.read_text().splitlines():
-        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
-        parts = key.split(":")
+        parts = line.split()[0].split(":") if line.strip() else []
         if len(parts) == 3 and parts[1] == "spec":
             found.add(parts[2])
     return found
 
 
-def table(run, configs, pending=()):
-    names = []
-    for config in configs:
-        names += [name for name in corners(config) if name not in names]
-    lines = ["| row | limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
-    for config in configs:
-        for row in rows(config):
-            bench = row["figure"].partition(".")[0]
-            if row["name"] in pending and not (Path(run) / "spec" / bench).is_dir():
-                lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(["not run, pending"] * len(names)) + " |")
-                continue
+def table(values_file, config, pending=()):
+    rows, corners = rows_and_corners(config)
+    measured = values(values_file)
+    lines = ["| row | limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for row in rows:
+        if row["name"] not in measured:
+            if row["name"] not in pending:
+                raise TableError(f"row {row['name']} has no value and is not pending")
+            cells = ["not measured, pending"] * len(corners)
+        else:
             cells = []
-            for corner in names:
-                value, count = cell(run, row, corner)
-                cells.append("" if count == 0 else f"{value:.4g}" + (f" ({count} runs)" if count > 1 else ""))
-            lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + " |")
+            for corner in corners:
+                numbers = measured[row["name"]].get(corner, [])
+                if not numbers:
+                    cells.append("")
+                    continue
+                if "min" in row and "max" in row and len(numbers) > 1:
+                    cell = f"{min(numbers):.4g} to {max(numbers):.4g}"
+                else:
+                    cell = f"{worst(numbers, row):.4g}"
+                cells.append(cell + (f" ({len(numbers)} values)" if len(numbers) > 1 else ""))
+        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("run", help="a signoff run folder, such as build/signoff/badvoltpad")
-    parser.add_argument("config", nargs="+", help="the configuration that the run read")
-    parser.add_argument("--pending", help="the pending list, whose rows may lack a run")
+    parser.add_argument("values", help="spec/values.csv of a signoff run folder")
+    parser.add_argument("config", help="the configuration that the run read")
+    parser.add_argument("--pending", help="the pending list, whose spec rows may lack a value")
     args = parser.parse_args(argv)
     try:
         pending = pending_rows(args.pending) if args.pending else set()
-        sys.stdout.write(table(args.run, args.config, pending))
-    except (TableError, OSError, tomllib.TOMLDecodeError) as error:
+        sys.stdout.write(table(args.values, args.config, pending))
+    except (TableError, OSError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
     return 0

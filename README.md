@@ -40,44 +40,73 @@ The top subcircuit is `badvoltpad PAD DOUT OE PU_CODE0 PU_CODE1 PU_CODE2 PU_CODE
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/badvoltpad.toml` on commit 626a765, at the three locked corners (tt 1.8 V 25 C, ss 1.62 V -40 C, ff 1.98 V 85 C) and, where a row asks, at both supply ends and in a 50-sample fixed-seed mismatch run. Every figure is from the schematic netlists (transistors). The output stage is not drawn yet, so no figure is extracted, although the specification asks for extracted delay and leakage. That run had no pending list yet and ended SIGNOFF FAIL on the five rows that now stand in signoff/pending. A run of .ci/run on a fresh clone of commit 30252ad, whose circuits are the same, gave the same figures, took 7.5 minutes on 8 cores and ended SIGNOFF OPEN.
+The figures below come from the CI run, `bash .ci/run` on a fresh clone of commit a4ceb59 with an empty HOME, which took 26 minutes on 8 cores and ended SIGNOFF OPEN for both configurations. The circuits, layout script, benches and configurations of that commit are those of this one; later commits change the documents and tools/results_table.py only.
 
-| row | limit | worst figure | where | status |
+Every macro bench simulates the drawn output stage as extracted from its layout (wiring capacitance, no wiring resistance; `parasitics = "c"` in signoff/badvoltpad.toml), with the pre-driver and receiver as schematics and the top level's estimated wire loads between blocks. signoff marks such runs "on the schematic", because not every block is extracted. So the output stage's part of every figure, delay and leakage included, is extracted, and the pre-driver's and receiver's parts are schematic (transistors with junction areas and estimated wire loads).
+
+### The macro, signoff/badvoltpad.toml
+
+One column a corner: tt 1.8 V 25 C, ss 1.62 V -40 C, ff 1.98 V 85 C. A row that the specification judges at one corner, or at both supply ends, shows only those. Where a corner has several values (both supply ends, or the 50 fixed-seed mismatch samples and the nominal run), the worst is shown with the count, or the range for a row with both limits. The trimmed resistances are taken at 1.8 V and 25 C with each corner's process. The table is made by `python3 tools/results_table.py build/signoff/badvoltpad/spec/values.csv signoff/badvoltpad.toml --pending signoff/pending` from that run's values, as signoff wrote them.
+
+| row | limit | tt_1v80_25c | ss_1v62_m40c | ff_1v98_85c |
 |---|---|---|---|---|
-| function (bit errors, whole macro) | 0 | 0 | every corner | met |
-| transmit delay, pad rising | at most 4 ns | 1.558 ns | ss | met on the schematic |
-| transmit delay, pad falling | at most 4 ns | 1.437 ns | ss | met on the schematic |
-| supply power, 20 MHz, code 15 | at most 2 mW | 0.837 mW | tt | met |
-| gate voltage, pad at 3.63 V | at most 2.05 V | 2.01 V | 1.62 V | met |
-| receive leakage, 3.63 V | at most 1000 nA | 77.0 nA | ff, 1.62 V | met on the schematic |
-| receive leakage, typical (stretch) | at most 100 nA | 23.1 nA | tt | met |
-| trimmed pull-up resistance | 37.2 to 42.8 ohm | 39.41 to 40.21 ohm | ss, tt, ff at 1.8 V, 25 C | met |
-| trimmed pull-down resistance | 37.2 to 42.8 ohm | 39.56 to 40.20 ohm | ss, tt, ff at 1.8 V, 25 C | met |
-| rising threshold | 0.5 to 1.1 V | 0.697 to 0.884 V | ss, ff | met |
-| falling threshold | 0.5 to 1.1 V | 0.607 to 0.629 V | ss, ff | met |
-| hysteresis | at least 50 mV | 90.0 mV | ss | met |
-| thresholds in mismatch | 0.5 to 1.1 V | 0.692 to 0.703 V rising, 0.602 to 0.612 V falling | ss, 50 samples | met |
-| hysteresis in mismatch | at least 50 mV | 87.1 mV | ss, 50 samples | met |
-| model agreement | at most 10 % | not measured | | pending, no model yet |
+| function_typical | at most 0 | 0 |  |  |
+| function | at most 0 | 0 | 0 | 0 |
+| delay_rise | at most 4 ns | 1.077 | 1.562 | 0.7245 |
+| delay_fall | at most 4 ns | 1.244 | 1.51 | 1.131 |
+| supply_power | at most 2 mW | 0.8467 |  |  |
+| gate_stress | at most 2.05 V | 2.01 (2 values) | 2.01 (2 values) | 2.01 (2 values) |
+| leakage | at most 1000 nA |  |  | 113.9 (2 values) |
+| leakage_typical | at most 100 nA (stretch) | 45.85 |  |  |
+| rout_pullup_trimmed | at least 37.2, at most 42.8 ohm | 39.7 | 40.05 | 39.37 |
+| rout_pulldown_trimmed | at least 37.2, at most 42.8 ohm | 39.64 | 39.94 | 39.85 |
+| threshold_rising | at least 0.5, at most 1.1 V | 0.7852 | 0.7513 | 0.8231 |
+| threshold_falling | at least 0.5, at most 1.1 V | 0.6424 | 0.646 | 0.6378 |
+| hysteresis | at least 50 mV | 142.8 | 105.3 | 185.4 |
+| threshold_rising_mismatch | at least 0.5, at most 1.1 V |  | 0.7332 to 0.7707 (50 values) |  |
+| threshold_falling_mismatch | at least 0.5, at most 1.1 V |  | 0.6309 to 0.663 (50 values) |  |
+| hysteresis_mismatch | at least 50 mV |  | 99.8 (50 values) |  |
+| model_delay_agreement | at most 10 % | not measured, pending | not measured, pending | not measured, pending |
+| trk_peak | at most 0.1 V | 0.0338 | 0.024 | 0.0475 |
+| rout_pullup_at_corner | at least 32, at most 48 ohm (stretch) | 39.7 | 53.29 | 35.2 |
+| rout_pulldown_at_corner | at least 32, at most 48 ohm (stretch) | 39.64 | 39.08 | 42.12 |
+| nwell_tie | at most 1 Mohm | 0.3444 | 0.5742 | 0.2895 |
+| nwell_forward_bias | at most 0.3 V | 0.2 | 0.2 | 0.1998 |
+| nwell_pad_current | at most 1000 nA | 503.3 | 240.6 | 889.4 |
+| nwell_gate_stress | at most 2.05 V | 2.04 | 2.04 | 2.04 |
+| contention_band_top | at most 0.8 V | 0.56 | 0.72 | 0.46 |
+| trk_after_fall | at most 2.05 V | 1.956 | 1.916 | 2.03 |
+| first_rise_after_receive | at most 4 ns | 1.062 | 1.608 | 0.6917 |
+| first_fall_after_receive | at most 4 ns | 1.205 | 1.533 | 1.061 |
+| recovery_gate_stress | at most 2.05 V | 1.875 | 1.831 | 2.048 |
+| trk_release_ns | at most 20 ns | 4.732 | 7.362 | 3.675 |
+| release_gate_stress | at most 2.05 V | 1.875 | 2.024 | 2.049 |
+| rxi_margin | at least 150 mV |  | 300.9 |  |
+| rxi_margin_mismatch | at least 150 mV |  | 283.3 (50 values) |  |
+| receive_delay_rise | at most 5 ns | 0.9593 | 1.692 | 0.7014 |
+| receive_delay_fall | at most 5 ns | 1.592 | 2.556 | 1.322 |
+| receive_edge_errors | at most 0 | 0 | 0 | 0 |
+| idle_current | at most 20 uA | 0.7243 | 0.4099 | 5.978 |
 
-The trim search picks pull-up codes 10, 7 and 4 and pull-down codes 11, 7 and 3 at ss, tt and ff, so one spare code is left at each end. Half an LSB is at most 1.64 % of 40 ohm.
+Every locked row and every project row is met at every corner. The stretch row rout_pullup_at_corner is missed at ss (53.3 ohm at 1.62 V and -40 C with the code trimmed at 1.8 V and 25 C); stretch rows gate nothing. model_delay_agreement waits for the model and stands in signoff/pending. The trim search picks pull-up codes 7, 10 and 4 and pull-down codes 7, 11 and 3 at tt, ss and ff.
 
-The project adds its own rows for the cases that the design review found.
+### The drawn output stage, signoff/bvp_output_stage.toml
 
-| row | limit | worst figure | where | status |
-|---|---|---|---|---|
-| TRK peak during transmit edges | at most 0.1 V | 0.053 V | ff | met |
-| NW tie resistance | at most 1 Mohm | 6.94 Mohm | tt, receive, pad just above VDD | missed, pending |
-| pad less NW (forward bias) | at most 0.3 V | 0.273 V | ss | met |
-| receive pad current at every level | at most 1000 nA | 752 nA | ff, pad near 1 V | met |
-| gate voltage over the pad sweeps | at most 2.05 V | 2.18 V | ff, transmit, pad at VDD + 0.2 V | missed, pending |
-| TRK less PAD after a receive fall | at most 2.05 V | 2.118 V | ff | missed, pending |
-| first rising edge after a received high | at most 4 ns | 1.690 ns | ss | met |
-| first falling edge after a received high | at most 4 ns | 1.502 ns | ss | met |
-| gate voltage through that turnaround | at most 2.05 V | 2.180 V | ff | missed, pending |
-| blocker pass level less rising threshold | at least 150 mV | 288.6 mV (279.7 mV in mismatch) | ss | met |
+| item | limit | figure | status |
+|---|---|---|---|
+| DRC (Magic and KLayout rule decks) | no violation | no violation | clean |
+| LVS (netgen) | match | 60 devices and 14 ports match | clean |
+| pad_leakage_block, receive, pad at 3.63 V, both supply ends, every corner (extracted) | at most 1000 nA | 113.9 nA at ff, 1.98 V | met |
+| area (bvp_output_stage.area_um2) | goal: at most 4,000 um² | 5,258 um² | missed, in signoff/pending |
+| planted fault upper_pmos_in_vdd_well | caught by LVS | caught | met |
 
-Everything that is not met, and every part that is not built yet, is listed with its reason in signoff/pending.
+The planted pre-driver fault predriver_base_leg_oe is caught by the leakage row in signoff/badvoltpad.toml: 11.2 to 16.7 mA into the pad at ff in that run.
+
+![The drawn output stage](doc/bvp_output_stage.png)
+
+The picture of the layout is doc/bvp_output_stage.png, drawn by `make picture` (tools/layout_png.py, KLayout's Python module) from build/layout/bvp_output_stage.gds. From the pad edge up: the pull-down legs and the TRK pull-down in their p+ ring, with the return well at the right end; the dynamic n-well (NW) with the upper pull-up legs, the lifter, the NW bias and the detector; the VDD well with the lower pull-up legs and the detector's logic. Each band has a routing channel on metal 2, and metal-4 trunks join the bands at the right.
+
+Design failures met on the way, with cause and fix, are in doc/notes.rst; the reviews and the run that covers each finding are in doc/design_review.rst; the crossings of process, supply and temperature outside the locked corners are in doc/crossings.rst.
 
 ## Layout of the project
 
@@ -86,22 +115,23 @@ Everything that is not met, and every part that is not built yet, is listed with
 | ip/ | one hand-written SPICE subcircuit a block, and the top level |
 | layout/ | the Magic Tcl script that draws the output stage |
 | benches/ | ngspice decks, one a bench; the block benches end in `_block` |
-| tools/ | the transmit and trim command benches and the post steps of the stress, nwell and recovery benches |
+| tools/ | the transmit and trim command benches, the post steps of the stress, nwell, recovery and release benches, the model check, the layout picture and the README's results table |
 | tests/ | pytest tests of those tools; inputs in tests/cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, crossings, the layout picture |
 
 ## Tools and commands
 
-The project needs ngspice, Magic, the SKY130 PDK (sky130A under `$PDK_ROOT`), Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs ngspice, Magic (layout and extraction), netgen (LVS), KLayout with its Python module (DRC and the layout picture), the SKY130 PDK (sky130A under `$PDK_ROOT`), Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
 | `make layout` | runs layout/bvp_output_stage.tcl in Magic and writes build/layout/bvp_output_stage.gds |
 | `make picture` | redraws doc/bvp_output_stage.png from that GDS with tools/layout_png.py (needs the klayout module) |
 | `make typical` | the function bench of the whole macro at the typical corner |
-| `make test` | the pytest tests of the tools |
+| `make test` | the pytest tests of the tools, including tools/modelcheck.py, which builds the macro at tt, ss and ff with the kit's model parameter checks on (signoff runs with them off) |
 | `make signoff` | `signoff run signoff/badvoltpad.toml`, every bench at every corner |
-| `bash .ci/run` | installs what is missing, runs the tests and the sign-off, and prints signoff/pending |
+| `make -j 3 crossings` | the block benches at the three crossings, outside CI, logs in build/crossings (see doc/crossings.rst) |
+| `bash .ci/run` | installs what is missing, builds the layout, runs the tests and both sign-off configurations, and prints signoff/pending |
 
-While designing, one bench runs at one corner with, for example, `signoff sim signoff/badvoltpad.toml transmit --corner tt_1v80_25c --samples 0`.
+While designing, one bench runs at one corner with, for example, `signoff sim signoff/badvoltpad.toml transmit --corner tt_1v80_25c --samples 0`; `--schematic` simulates the output stage from its schematic instead of its layout.
