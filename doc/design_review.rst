@@ -210,10 +210,10 @@ Review of the second cut
 
 The second cut of the output stage and receiver (window detector, keeper
 gated from a buffered node, TRK return gated by trk_hold) was read by one
-independent reviewer who had only the specification, the plan and the
-changed netlists. The reviewer ran schematic benches and decks of its own
-to back each case. The figures in the failing-case column are the
-reviewer's. The covering runs are ``signoff sim`` runs on the extracted
+independent review, made by a separate reviewing agent (not a person) that
+had only the specification, the plan and the changed netlists. The review
+ran schematic benches and decks of its own to back each case. The figures
+in the failing-case column are the review's. The covering runs are ``signoff sim`` runs on the extracted
 output stage, named by bench and corner, from the run given in the
 notes (third cut) and from the CI run named in the README.
 
@@ -280,7 +280,8 @@ notes (third cut) and from the CI run named in the README.
        pad between the trips is outside the idle-current row, which holds
        the pad low and at vext.
      - receiver-alone DC sweeps of the pad at tt, ss and ff (hand-run
-       decks, not kept): peaks of 17.4, 7.5 and 30.7 uA
+       decks, not kept, on a netlist with the resistor limiter that was
+       tried; the current is xextra's): peaks of 17.4, 7.5 and 30.7 uA
    * - S7
      - OE rising with the pad floating at 3.63 V at ff, 1.62 V, 85 C kicks
        detect to 2.069 V with xdetect_bot at L of 0.15 um (2.042 V at
@@ -307,12 +308,13 @@ Review of the third cut
 -----------------------
 
 The third cut (return_well, xsense_clear, the detector's capacitor and
-sizes, the 0.46/20 um limiter) was read by one independent reviewer who had
-only the specification, the plan and the change. The reviewer simulated
+sizes, the 0.46/20 um limiter) was read in one independent review, made by
+a separate reviewing agent (not a person) that had only the specification,
+the plan and the change. The review simulated
 the schematic with benches and decks of its own, built from the project's
 run decks, against the netlists before and after the change. The failing
-cases and their figures are the reviewer's; the hand runs named in the
-last column are the reviewer's decks rerun here on the final netlists.
+cases and their figures are the review's; the hand runs named in the last
+column are the review's decks rerun on the final netlists.
 
 .. list-table::
    :header-rows: 1
@@ -338,7 +340,7 @@ last column are the reviewer's decks rerun here on the final netlists.
        DC, which the stress bench meets; the transient entry has no row,
        and the plan keeps the pad out of the contention band while OE is
        high.
-     - hand runs of the reviewer's contention deck at ss_1v62_m40c and
+     - hand runs of the review's contention deck at ss_1v62_m40c and
        ff_1v98_85c (schematic, not kept); no bench
    * - T2
      - OE rising from a low pad at ff: trk falls in about 150 ps and kicks
@@ -347,7 +349,7 @@ last column are the reviewer's decks rerun here on the final netlists.
      - minor
      - Not mended; no bench takes OE up from a low pad with a gate-voltage
        post step. The size comment on xsense_top no longer claims 50 mV.
-     - the reviewer's enable deck at ff_1v98_85c (schematic); no bench
+     - the review's enable deck at ff_1v98_85c (schematic); no bench
    * - T3
      - On a received 3.63 V edge trk runs 0.336 V (ff) and 0.340 V (ss)
        above return_well, 0.534 V at ss with an estimated 15 fF of well
@@ -367,7 +369,7 @@ last column are the reviewer's decks rerun here on the final netlists.
    * - T5
      - The 0.46/20 um limiter raises the receive pad current at middle
        levels: 885 nA at ff (838 nA before), 897 nA at ff, 1.98 V,
-       -40 C, and no mismatch run holds this figure. The reviewer also
+       -40 C, and no mismatch run holds this figure. The review also
        asked whether the model-bin reason holds, since signoff loads the
        continuous models.
      - minor
