@@ -40,7 +40,7 @@ The top subcircuit is `badvoltpad PAD DOUT OE PU_CODE0 PU_CODE1 PU_CODE2 PU_CODE
 
 ## Results
 
-The figures below come from the CI run, `bash .ci/run` on a fresh clone of commit a4ceb59 with an empty HOME, which took 26 minutes on 8 cores and ended SIGNOFF OPEN for both configurations. The circuits, layout script, benches and configurations of that commit are those of this one; later commits change the documents and tools/results_table.py only.
+The figures below come from the CI run, `bash .ci/run` on a fresh clone of commit a4ceb59 with an empty HOME, which took 26 minutes on 8 cores and ended SIGNOFF OPEN for both configurations. The circuits, layout script, benches and configurations of that commit are those of this one; later commits change the documents, signoff/pending (the crossings row left it once they were recorded) and tools/results_table.py only.
 
 Every macro bench simulates the drawn output stage as extracted from its layout (wiring capacitance, no wiring resistance; `parasitics = "c"` in signoff/badvoltpad.toml), with the pre-driver and receiver as schematics and the top level's estimated wire loads between blocks. signoff marks such runs "on the schematic", because not every block is extracted. So the output stage's part of every figure, delay and leakage included, is extracted, and the pre-driver's and receiver's parts are schematic (transistors with junction areas and estimated wire loads).
 
