@@ -47,6 +47,8 @@ def deck_body(side):
         "  op",
         f"  let ohm = {FORCED_V}/abs(i(vpad))",
         f"  echo {side} code $code ohm $&ohm",
+        "  let source_a = i(vpad)",
+        f"  echo {side} code $code vpad_current $&source_a",
         "end",
         ".endc",
     ])
