@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/badvoltpad.toml
 CORNER ?= tt_1v80_25c
 
-.PHONY: all layout picture typical test signoff crossings clean
+.PHONY: all layout picture typical test signoff crossings trimcases clean
 
 all: layout
 	signoff validate $(CONFIG)
@@ -42,6 +42,16 @@ build/crossings/%.txt:
 	@set -- $$(echo $(filter $*:%,$(CROSSINGS)) | tr ':' ' '); \
 	  signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner $$2 --at vdd=$$3 --at temp=$$4 --samples 0 -j 3 \
 	    --out build/crossings/$$1 > $@.part 2>&1; echo "signoff sim exit status $$?" >> $@.part; mv $@.part $@
+
+# the trim tool's known-answer cases, one a corner's process: SHORT:CORNER
+TRIM_CORNERS := ss:ss_1v62_m40c tt:tt_1v80_25c ff:ff_1v98_85c
+
+trimcases: layout
+	for pair in $(TRIM_CORNERS); do \
+	  short=$${pair%%:*}; corner=$${pair#*:}; \
+	  signoff sim $(CONFIG) trim --corner $$corner --out build/trim_$$short && \
+	  $(PYTHON) tools/trim_cases.py build/trim_$$short $$corner tests/cases/trim_$$short.csv || exit 1; \
+	done
 
 clean:
 	rm -rf build
