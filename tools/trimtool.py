@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""Production trim: the pull-up and pull-down codes nearest 40 ohm, from forced-voltage pad currents in a CSV file.
-
-The file holds one row per side and code, taken at 1.8 V and 25 C with OE high. Pull-up rows are taken with
-DOUT high and the pad forced to VDD - 0.36 V, and pull-down rows with DOUT low and the pad forced to 0.36 V.
-
-    # convention = current_into_pad_positive
-    side,code,vdd_v,temp_c,vpad_v,current_a
-    pullup,0,1.8,25,1.44,-0.00720071
-    pulldown,0,1.8,25,0.36,0.00731591
-
-Lines that begin with # are comments, and the sign convention line must come before the header. No other
-convention is read, so a tester's or simulator's own sign is converted before the file is written. A driving
-pull-up then shows a negative current and a pull-down a positive one. Columns may come in any order, and other
-columns are ignored. Every code 0 to 15 must be present once on each side, with a current whose magnitude grows
-with every code step. The supply must be within 5 mV of 1.8 V, the temperature within 1 C of 25 C, and the
-forcing offset from the driving rail within 2 mV of 0.36 V.
-
-Each code's resistance is 0.36 V / |current|, and the code nearest 40 ohm is picked, the lower one on a tie, by
-the trim bench's own rule. A fault anywhere in the file stops the tool with the file and line, and no code is
-printed.
-"""
+"""Production trim: the pull-up and pull-down codes nearest 40 ohm, from forced-voltage pad currents in a CSV file."""
 
 import argparse
 import csv
