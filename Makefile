@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/badvoltpad.toml
 CORNER ?= tt_1v80_25c
 
-.PHONY: all layout picture typical test signoff crossings trimcases clean
+.PHONY: all layout picture plots typical test signoff crossings trimcases clean
 
 all: layout
 	signoff validate $(CONFIG)
@@ -17,6 +17,10 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/bvp_output_stage.gds doc/bvp_output_stage.png
+
+# the datasheet's plots, from the trim, transmit and receiver runs that `make signoff` (or CI) left in build/signoff
+plots:
+	$(PYTHON) tools/plots.py build/signoff/badvoltpad doc
 
 typical:
 	signoff sim $(CONFIG) function --corner $(CORNER) --out build/typical

@@ -118,3 +118,19 @@ def test_missing_or_garbled_inputs_fail(run, tmp_path):
     bad = tmp_path / "bad.toml"
     bad.write_text("[[spec]\nname = ")
     assert results_table.main([str(values), str(bad)]) == 1
+
+
+def test_netlist_column_names_every_label_of_a_row(run):
+    config, values = run
+    values.write_text(VALUES + "delay,ff_1v98_85c,1.0,ns,layout\n")
+    lines = results_table.table(values, config, with_netlist=True).splitlines()
+    assert lines[0] == "| row | limit | tt_1v80_25c | ss_1v62_m40c | netlist |"
+    assert lines[2] == "| delay | at most 4 ns | 1.25 | 2.5 | layout, schematic |"
+
+
+def test_a_value_without_a_netlist_label_fails_when_asked(run):
+    config, values = run
+    values.write_text(VALUES + "delay,tt_1v80_25c,1.2,ns,\n")
+    results_table.table(values, config)
+    with pytest.raises(results_table.TableError, match="no netlist label"):
+        results_table.table(values, config, with_netlist=True)

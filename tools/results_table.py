@@ -40,8 +40,8 @@ def rows_and_corners(config):
     return rows + data.get("spec", []), corners + [c["name"] for c in data.get("corner", [])]
 
 
-def values(path):
-    """{row: {corner: [value, ...]}} from a values.csv."""
+def values(path, netlists=None):
+    """{row: {corner: [value, ...]}} from a values.csv; netlists, if given, gathers {row: {netlist label}}."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no values file at {path}")
@@ -56,6 +56,11 @@ def values(path):
             except (AttributeError, IndexError, TypeError, ValueError):
                 raise TableError(f"{path}, line {number}: cannot read {line}") from None
             found.setdefault(row, {}).setdefault(where, []).append(value)
+            if netlists is not None:
+                label = (line.get("netlist") or "").strip()
+                if not label:
+                    raise TableError(f"{path}, line {number}: no netlist label")
+                netlists.setdefault(row, set()).add(label)
     return found
 
 
@@ -93,10 +98,12 @@ def pending_rows(path):
     return found
 
 
-def table(values_file, config, pending=()):
+def table(values_file, config, pending=(), with_netlist=False):
     rows, corners = rows_and_corners(config)
-    measured = values(values_file)
-    lines = ["| row | limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    netlists = {} if with_netlist else None
+    measured = values(values_file, netlists)
+    extra = ["netlist"] if with_netlist else []
+    lines = ["| " + " | ".join(["row", "limit"] + corners + extra) + " |", "|---|---|" + "---|" * (len(corners) + len(extra))]
     for row in rows:
         if row["name"] not in measured:
             if row["name"] not in pending:
@@ -114,6 +121,8 @@ def table(values_file, config, pending=()):
                 else:
                     cell = f"{worst(numbers, row):.4g}"
                 cells.append(cell + (f" ({len(numbers)} values)" if len(numbers) > 1 else ""))
+        if with_netlist:
+            cells.append(", ".join(sorted(netlists.get(row["name"], ()))))
         lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
@@ -123,10 +132,11 @@ def main(argv=None):
     parser.add_argument("values", help="spec/values.csv of a signoff run folder")
     parser.add_argument("config", help="the configuration that the run read")
     parser.add_argument("--pending", help="the pending list, whose spec rows may lack a value")
+    parser.add_argument("--netlist", action="store_true", help="add the netlist labels that signoff gave the values")
     args = parser.parse_args(argv)
     try:
         pending = pending_rows(args.pending) if args.pending else set()
-        sys.stdout.write(table(args.values, args.config, pending))
+        sys.stdout.write(table(args.values, args.config, pending, args.netlist))
     except (TableError, OSError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
