@@ -195,7 +195,8 @@ and repaired, except where the fix column says otherwise.
        base pull-down leg gated by OE instead of OEB. The model's fault
        (pull-down code bits 1 and 2 crossed) comes with the model.
      - fault predriver_base_leg_oe in signoff/badvoltpad.toml, caught by
-       the leakage row
+       the leakage row, and fault predriver_pd_code_bits_crossed, caught
+       by the model bench's row rout_code_reversals
    * - F9
      - The detector's trip does not bound the contention band, because
        TRK can sit part-way while the flag is at its threshold.
@@ -204,6 +205,19 @@ and repaired, except where the fix column says otherwise.
        oxide voltage over 2.05 V, held at most VDD + 0.8 V, and the oxide
        voltage is judged again above it.
      - nwell bench, row contention_band_top; tests/test_nwell.py
+   * - F10
+     - ngspice reports the pull-up's forcing-source current as positive
+       and a tester reports it as negative, so a sign rule alone refuses
+       either every bench file or every tester file.
+     - minor
+     - The trim file declares one convention, current into the pad
+       positive, and other conventions are converted before the file is
+       written. A swap of pull-up and pull-down data is recognised by the
+       forcing level, and a wrong sign at the right levels is refused as a
+       sign convention error.
+     - tests/test_trimtool.py (swapped sides, a declared and an undeclared
+       opposite convention, and the trim bench's own currents at ss, tt
+       and ff converted by tools/trim_cases.py)
 
 Review of the second cut
 ------------------------

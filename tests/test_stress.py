@@ -94,3 +94,25 @@ def test_command_prints_the_figure(tmp_path, capsys):
     fill(tmp_path)
     assert stress.main([str(NETLIST), "--dir", str(tmp_path), "--vpad-max", "3.63"]) == 0
     assert "gate_voltage_max_v = 2.0100" in capsys.readouterr().out
+
+
+def test_pad_nmos_drain_source_known_answer(tmp_path):
+    fill(tmp_path, mid=0.4)
+    _, worst = stress.pad_nmos_drain_source(tmp_path, devices(), "pad")
+    assert worst.device == "xdut.xtop" and worst.volts == pytest.approx(3.23, abs=1e-6)
+
+
+def test_pad_nmos_drain_source_worst_case_in_both_orders(tmp_path):
+    both = [("receive", 0), ("transmit_low", 15)]
+    for first, second in (both, both[::-1]):
+        special = {(*first, start): {"v(mid)": 0.1} for start in stress.STARTS}
+        special |= {(*second, start): {"v(mid)": 0.2} for start in stress.STARTS}
+        fill(tmp_path, mid=1.0, special=special)
+        case, worst = stress.pad_nmos_drain_source(tmp_path, devices(), "pad")
+        assert case[:2] == first and worst.volts == pytest.approx(3.53, abs=1e-6)
+
+
+def test_pad_nmos_drain_source_needs_a_pad_nmos(tmp_path):
+    fill(tmp_path)
+    with pytest.raises(stress.StressError, match="no NMOS"):
+        stress.pad_nmos_drain_source(tmp_path, devices(), "vdd")

@@ -53,6 +53,19 @@ def judge(folder, devices, pad_node, vpad_max):
     return gate_case, results[gate_case][0], drain_case, results[drain_case][1]
 
 
+def pad_nmos_drain_source(folder, devices, pad_node):
+    """Largest |Vds| of the NMOS with a drain or source on the pad, beyond the 1.95 V that the models are fitted to."""
+    facing = [device for device in devices if device.polarity == "n" and pad_node in (device.drain, device.source)]
+    if not facing:
+        raise StressError(f"no NMOS has a drain or source on {pad_node}")
+    found = {}
+    for mode, code, start in itertools.product(MODES, CODES, STARTS):
+        vectors = rawfile.read(Path(folder) / case_name(mode, code, start))[-1]["vectors"]
+        found[(mode, code, start)] = gatevolts.worst(gatevolts.drain_source(facing, vectors))
+    case = max(found, key=lambda key: found[key].volts)
+    return case, found[case]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlists", nargs="+", help="cells, top level and the deck, in that order")
@@ -65,6 +78,7 @@ def main(argv=None):
     try:
         devices = spicenet.flatten(*spicenet.read(args.netlists))
         gate_case, gate, drain_case, drain = judge(args.dir, devices, args.pad, float(args.vpad_max))
+        facing_case, facing = pad_nmos_drain_source(args.dir, devices, args.pad)
     except (StressError, rawfile.RawError, spicenet.NetlistError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
@@ -72,6 +86,8 @@ def main(argv=None):
     print(f"gate_voltage_max_v = {gate.volts:.4f}")
     print(f"worst drain-source voltage: {drain.device} in {drain_case[0]}, code {drain_case[1]}")
     print(f"vds_max_v = {drain.volts:.4f}")
+    print(f"worst pad-facing NMOS drain-source voltage: {facing.device} in {facing_case[0]}, code {facing_case[1]}")
+    print(f"pad_nmos_vds_max_v = {facing.volts:.4f}")
     print(f"stressed_devices = {len(devices)}")
     return 0
 
