@@ -134,3 +134,13 @@ def test_a_value_without_a_netlist_label_fails_when_asked(run):
     results_table.table(values, config)
     with pytest.raises(results_table.TableError, match="no netlist label"):
         results_table.table(values, config, with_netlist=True)
+
+
+def test_rst_table_holds_the_same_cells(run):
+    config, values = run
+    lines = results_table.rst_table(values, config).splitlines()
+    assert lines[:4] == [".. list-table::", "   :header-rows: 1", "", "   * - row"]
+    at = lines.index("   * - leak")
+    assert lines[at + 1:at + 4] == ["     - at most 1000 nA", "     - 60 (2 values)", "     - 70 (2 values)"]
+    at = lines.index("   * - margin")
+    assert lines[at + 2] == "     -"

@@ -2,7 +2,7 @@
 """Markdown table of every row's figure at each corner, from the values.csv that a signoff run writes.
 
 signoff judges the rows and writes each row's value at each place it was judged (row, where, value, unit,
-netlist) to spec/values.csv in its run folder. This only lays those values out for the README: one column a
+netlist) to spec/values.csv in its run folder. This only lays those values out for the README and the datasheet: one column a
 corner, in the configuration's corner order, one line a row in the configuration's row order. Where a row has
 several values at a corner (its supply ends, or its mismatch samples), the worst against the row's limit is
 shown, or the lowest and highest for a row with both a min and a max, with the count of values. A row without a value is shown as not measured when its key NAME:spec:ROW is
@@ -98,32 +98,51 @@ def pending_rows(path):
     return found
 
 
-def table(values_file, config, pending=(), with_netlist=False):
+def cells(values_file, config, pending=(), with_netlist=False):
+    """The header and one list of cells a row."""
     rows, corners = rows_and_corners(config)
     netlists = {} if with_netlist else None
     measured = values(values_file, netlists)
-    extra = ["netlist"] if with_netlist else []
-    lines = ["| " + " | ".join(["row", "limit"] + corners + extra) + " |", "|---|---|" + "---|" * (len(corners) + len(extra))]
+    header = ["row", "limit"] + corners + (["netlist"] if with_netlist else [])
+    body = []
     for row in rows:
         if row["name"] not in measured:
             if row["name"] not in pending:
                 raise TableError(f"row {row['name']} has no value and is not pending")
-            cells = ["not measured, pending"] * len(corners)
+            line = ["not measured, pending"] * len(corners)
         else:
-            cells = []
+            line = []
             for corner in corners:
                 numbers = measured[row["name"]].get(corner, [])
                 if not numbers:
-                    cells.append("")
+                    line.append("")
                     continue
                 if "min" in row and "max" in row and len(numbers) > 1:
                     cell = f"{min(numbers):.4g} to {max(numbers):.4g}"
                 else:
                     cell = f"{worst(numbers, row):.4g}"
-                cells.append(cell + (f" ({len(numbers)} values)" if len(numbers) > 1 else ""))
+                line.append(cell + (f" ({len(numbers)} values)" if len(numbers) > 1 else ""))
         if with_netlist:
-            cells.append(", ".join(sorted(netlists.get(row["name"], ()))))
-        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + " |")
+            line.append(", ".join(sorted(netlists.get(row["name"], ()))))
+        body.append([row["name"], limit(row)] + line)
+    return header, body
+
+
+def table(values_file, config, pending=(), with_netlist=False):
+    """A Markdown table."""
+    header, body = cells(values_file, config, pending, with_netlist)
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(line) + " |" for line in body]
+    return "\n".join(lines) + "\n"
+
+
+def rst_table(values_file, config, pending=(), with_netlist=False):
+    """A reStructuredText list-table."""
+    header, body = cells(values_file, config, pending, with_netlist)
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [header] + body:
+        lines.append(f"   * - {line[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in line[1:]]
     return "\n".join(lines) + "\n"
 
 
@@ -133,10 +152,11 @@ def main(argv=None):
     parser.add_argument("config", help="the configuration that the run read")
     parser.add_argument("--pending", help="the pending list, whose spec rows may lack a value")
     parser.add_argument("--netlist", action="store_true", help="add the netlist labels that signoff gave the values")
+    parser.add_argument("--rst", action="store_true", help="a reStructuredText list-table instead of Markdown")
     args = parser.parse_args(argv)
     try:
         pending = pending_rows(args.pending) if args.pending else set()
-        sys.stdout.write(table(args.values, args.config, pending, args.netlist))
+        sys.stdout.write((rst_table if args.rst else table)(args.values, args.config, pending, args.netlist))
     except (TableError, OSError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
