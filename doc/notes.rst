@@ -458,3 +458,30 @@ Failures met
   receiver is 2.045 V at ff_1v98_85c, on a pre-driver inverter. The
   break-before-make gaps at ff_1v98_85c fell from 92 and 86 ps to 60 and
   54 ps (predriver_block bench), and stay positive.
+
+Model
+-----
+
+These were met while the driver model was fitted. The figures come from
+the model bench run by hand on the typical corner's header and extracted
+netlist left by the CI run of commit ef1aaa9 (``tools/model.py`` with the
+SIGNOFF variables pointed at that run folder), and then from
+``signoff sim signoff/badvoltpad.toml model --corner tt_1v80_25c``.
+
+- The first model switched the legs' full current on at the leg gate's
+  50% crossing and gave a rising delay of 0.726 ns against 1.076 ns for
+  the transistors (32% apart), while the falling edge agreed within 6%.
+  The die pad sees 1 pF and its own 0.75 pF in front of 2 nH, so it rings
+  at about 2.8 GHz on the way up. With the current stepped on, the first
+  ring already reached VDD/2. In the transistor run the pull-up gate takes
+  about 0.2 ns to fall, the first ring peaks at 0.4 V, and the die pad
+  crosses VDD/2 on the third ring. The model now scales the DC current by
+  the share that is on at each instant, taken from a transient with the
+  pad held at the rail that the edge leaves. It gives 1.058 ns against
+  1.077 ns rising and 1.233 ns against 1.244 ns falling (1.76%).
+- The output resistance against code is built by adding the one-bit leg
+  currents, each taken through the code pins with the pad forced, and it
+  lands on the simulated sweep of every code within 0.001%, because the
+  forced pad leaves the legs nothing to share. With the pull-down code
+  bits 1 and 2 crossed in the pre-driver (the planted fault), the same
+  construction shows two reversals, at codes 4 and 12.
