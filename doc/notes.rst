@@ -472,7 +472,8 @@ SIGNOFF variables pointed at that run folder), and then from
   50% crossing and gave a rising delay of 0.726 ns against 1.076 ns for
   the transistors (32% apart), while the falling edge agreed within 6%.
   The die pad sees 1 pF and its own 0.75 pF in front of 2 nH, so it rings
-  at about 2.8 GHz on the way up. With the current stepped on, the first
+  with a period of about 0.32 ns on the way up (hand run of the bench's
+  transmit deck with the nodes written out). With the current stepped on, the first
   ring already reached VDD/2. In the transistor run the pull-up gate takes
   about 0.2 ns to fall, the first ring peaks at 0.4 V, and the die pad
   crosses VDD/2 on the third ring. The model now scales the DC current by
@@ -483,5 +484,7 @@ SIGNOFF variables pointed at that run folder), and then from
   currents, each taken through the code pins with the pad forced, and it
   lands on the simulated sweep of every code within 0.001%, because the
   forced pad leaves the legs nothing to share. With the pull-down code
-  bits 1 and 2 crossed in the pre-driver (the planted fault), the same
-  construction shows two reversals, at codes 4 and 12.
+  bits 1 and 2 crossed in the pre-driver (the planted fault, applied by
+  hand to a copy of the project), the bench at tt_1v80_25c prints
+  rout_pulldown_code_reversals = 2. By the legs' weights they fall at
+  codes 4 and 12.
