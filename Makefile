@@ -18,9 +18,10 @@ layout:
 picture: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/bvp_output_stage.gds doc/bvp_output_stage.png
 
-# the datasheet's plots, from the trim, transmit and receiver runs that `make signoff` (or CI) left in build/signoff
+# the datasheet's plots, from the trim, transmit and receiver runs that `make signoff` (or CI) left in build/signoff;
+# RUN says which run that was, for the caption under each plot
 plots:
-	$(PYTHON) tools/plots.py build/signoff/badvoltpad doc
+	$(PYTHON) tools/plots.py build/signoff/badvoltpad doc --name "$(RUN)"
 
 typical:
 	signoff sim $(CONFIG) function --corner $(CORNER) --out build/typical

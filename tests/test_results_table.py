@@ -144,3 +144,10 @@ def test_rst_table_holds_the_same_cells(run):
     assert lines[at + 1:at + 4] == ["     - at most 1000 nA", "     - 60 (2 values)", "     - 70 (2 values)"]
     at = lines.index("   * - margin")
     assert lines[at + 2] == "     -"
+
+
+def test_rst_table_can_carry_each_rows_about_text(run):
+    config, values = run
+    config.write_text(CONFIG.replace('name = "delay"', 'name = "delay"\nabout = "DOUT to die pad"', 1))
+    lines = results_table.rst_table(values, config, with_about=True).splitlines()
+    assert "   * - delay: DOUT to die pad" in lines and "   * - margin" in lines

@@ -58,8 +58,12 @@ def footer(figure, run):
     figure.text(0.01, 0.01, f"tools/plots.py from {run}", fontsize=7, color="grey")
 
 
+def source(run, name):
+    return f"{run} ({name})" if name else str(run)
+
+
 # OUTPUT RESISTANCE
-def plot_resistance(run, png):
+def plot_resistance(run, png, name=None):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
     for axis, side, title in zip(axes, ("pullup", "pulldown"), ("pull-up", "pull-down")):
         axis.axhspan(37.2, 42.8, color="0.9")
@@ -75,13 +79,13 @@ def plot_resistance(run, png):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("output resistance (ohm)")
     axes[1].legend(fontsize=7)
-    footer(figure, run)
+    footer(figure, source(run, name))
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(png, dpi=100)
 
 
 # PAD WAVEFORM
-def plot_waveform(run, png):
+def plot_waveform(run, png, name=None):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
     for corner in CORNERS:
         vectors = rerun(corner_folder(run, "transmit", corner) / "transmit_trimmed.sp", "plot_transmit",
@@ -99,13 +103,13 @@ def plot_waveform(run, png):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("V")
     axes[1].legend(fontsize=7)
-    footer(figure, run)
+    footer(figure, source(run, name))
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(png, dpi=100)
 
 
 # RECEIVER TRANSFER
-def plot_receiver(run, png):
+def plot_receiver(run, png, name=None):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner in CORNERS:
         vectors = rerun(corner_folder(run, "receiver", corner) / "run.sp", "plot_receiver", ["v(pad)", "v(din)"])
@@ -118,7 +122,7 @@ def plot_receiver(run, png):
     axis.set_ylabel("DIN (V)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
-    footer(figure, run)
+    footer(figure, source(run, name))
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(png, dpi=100)
 
@@ -127,11 +131,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the --out folder of the signoff sim run")
     parser.add_argument("doc", help="folder for the PNG files")
+    parser.add_argument("--name", help="what run the folder holds, printed under each plot")
     args = parser.parse_args(argv)
     try:
-        plot_resistance(args.run, Path(args.doc) / "rout_against_code.png")
-        plot_waveform(args.run, Path(args.doc) / "pad_waveform.png")
-        plot_receiver(args.run, Path(args.doc) / "receiver_transfer.png")
+        plot_resistance(args.run, Path(args.doc) / "rout_against_code.png", args.name)
+        plot_waveform(args.run, Path(args.doc) / "pad_waveform.png", args.name)
+        plot_receiver(args.run, Path(args.doc) / "receiver_transfer.png", args.name)
     except (PlotError, rawfile.RawError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -98,7 +98,7 @@ def pending_rows(path):
     return found
 
 
-def cells(values_file, config, pending=(), with_netlist=False):
+def cells(values_file, config, pending=(), with_netlist=False, with_about=False):
     """The header and one list of cells a row."""
     rows, corners = rows_and_corners(config)
     netlists = {} if with_netlist else None
@@ -124,7 +124,8 @@ def cells(values_file, config, pending=(), with_netlist=False):
                 line.append(cell + (f" ({len(numbers)} values)" if len(numbers) > 1 else ""))
         if with_netlist:
             line.append(", ".join(sorted(netlists.get(row["name"], ()))))
-        body.append([row["name"], limit(row)] + line)
+        name = f"{row['name']}: {row['about']}" if with_about and row.get("about") else row["name"]
+        body.append([name, limit(row)] + line)
     return header, body
 
 
@@ -136,9 +137,9 @@ def table(values_file, config, pending=(), with_netlist=False):
     return "\n".join(lines) + "\n"
 
 
-def rst_table(values_file, config, pending=(), with_netlist=False):
+def rst_table(values_file, config, pending=(), with_netlist=False, with_about=False):
     """A reStructuredText list-table."""
-    header, body = cells(values_file, config, pending, with_netlist)
+    header, body = cells(values_file, config, pending, with_netlist, with_about)
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for line in [header] + body:
         lines.append(f"   * - {line[0]}")
@@ -153,10 +154,14 @@ def main(argv=None):
     parser.add_argument("--pending", help="the pending list, whose spec rows may lack a value")
     parser.add_argument("--netlist", action="store_true", help="add the netlist labels that signoff gave the values")
     parser.add_argument("--rst", action="store_true", help="a reStructuredText list-table instead of Markdown")
+    parser.add_argument("--about", action="store_true", help="follow each row's name with its about text (with --rst)")
     args = parser.parse_args(argv)
     try:
         pending = pending_rows(args.pending) if args.pending else set()
-        sys.stdout.write((rst_table if args.rst else table)(args.values, args.config, pending, args.netlist))
+        if args.rst:
+            sys.stdout.write(rst_table(args.values, args.config, pending, args.netlist, args.about))
+        else:
+            sys.stdout.write(table(args.values, args.config, pending, args.netlist))
     except (TableError, OSError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -115,19 +115,23 @@ Design failures met on the way, with cause and fix, are in doc/notes.rst; the re
 | ip/ | one hand-written SPICE subcircuit a block, and the top level |
 | layout/ | the Magic Tcl script that draws the output stage |
 | benches/ | ngspice decks, one a bench; the block benches end in `_block` |
-| tools/ | the transmit and trim command benches, the post steps of the stress, nwell, recovery and release benches, the model check, the layout picture and the README's results table |
-| tests/ | pytest tests of those tools; inputs in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, crossings, the layout picture |
+| model/ | the driver model (package bvpmodel): delay, output resistance against code, supply-induced delay error |
+| tools/ | the transmit, trim and model command benches, the post steps of the stress, nwell, recovery and release benches, the production trim tool and its case generator, the model check, the plots, the layout picture and the results table |
+| tests/ | pytest tests of the model and the tools; inputs that the project writes in tests/cases, planted faults in tests/faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | the datasheet, design review, design notes, crossings, the layout picture and the datasheet's plots |
 
 ## Tools and commands
 
-The project needs ngspice, Magic (layout and extraction), netgen (LVS), KLayout with its Python module (DRC and the layout picture), the SKY130 PDK (sky130A under `$PDK_ROOT`), Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs ngspice, Magic (layout and extraction), netgen (LVS), KLayout with its Python module (DRC and the layout picture), the SKY130 PDK (sky130A under `$PDK_ROOT`), Python 3 with numpy, scipy, matplotlib (the datasheet's plots only) and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
 | `make layout` | runs layout/bvp_output_stage.tcl in Magic and writes build/layout/bvp_output_stage.gds |
 | `make picture` | redraws doc/bvp_output_stage.png from that GDS with tools/layout_png.py (needs the klayout module) |
+| `make plots` | redraws the datasheet's plots in doc/ from the trim, transmit and receiver runs that a sign-off run left in build/signoff/badvoltpad |
+| `make trimcases` | reruns the trim bench at ss, tt and ff and rewrites the trim tool's known-answer cases in tests/cases |
+| `python3 tools/trimtool.py FILE.csv` | the production trim tool: both codes from a part's forced-voltage pad currents (format in the datasheet) |
 | `make typical` | the function bench of the whole macro at the typical corner |
 | `make test` | the pytest tests of the tools, including tools/modelcheck.py, which builds the macro at tt, ss and ff with the kit's model parameter checks on (signoff runs with them off) |
 | `make signoff` | `signoff run signoff/badvoltpad.toml`, every bench at every corner |
