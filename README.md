@@ -40,7 +40,7 @@ The top subcircuit is `badvoltpad PAD DOUT OE PU_CODE0 PU_CODE1 PU_CODE2 PU_CODE
 
 ## Results
 
-The figures below come from the CI run, `bash .ci/run` on a fresh clone of commit a4ceb59 with an empty HOME, which took 26 minutes on 8 cores and ended SIGNOFF OPEN for both configurations. The circuits, layout script, benches and configurations of that commit are those of this one; later commits change the documents, signoff/pending (the crossings row left it once they were recorded) and tools/results_table.py only.
+The figures below come from the sign-off run of commit 40e40ec: `signoff run signoff/badvoltpad.toml` (27 minutes on 8 cores, SIGNOFF PASS) and `signoff run signoff/bvp_output_stage.toml` (SIGNOFF OPEN, the area goal open), the same commands that CI runs. The circuits, layout script, benches and configurations of that commit are those of this one. CI writes the same values file on every run, so the table can be remade from any CI run's build folder with the command below.
 
 Every macro bench simulates the drawn output stage as extracted from its layout (wiring capacitance, no wiring resistance; `parasitics = "c"` in signoff/badvoltpad.toml), with the pre-driver and receiver as schematics and the top level's estimated wire loads between blocks. signoff marks such runs "on the schematic", because not every block is extracted. So the output stage's part of every figure, delay and leakage included, is extracted, and the pre-driver's and receiver's parts are schematic (transistors with junction areas and estimated wire loads).
 
@@ -66,7 +66,7 @@ One column a corner: tt 1.8 V 25 C, ss 1.62 V -40 C, ff 1.98 V 85 C. A row that 
 | threshold_rising_mismatch | at least 0.5, at most 1.1 V |  | 0.7332 to 0.7707 (50 values) |  |
 | threshold_falling_mismatch | at least 0.5, at most 1.1 V |  | 0.6309 to 0.663 (50 values) |  |
 | hysteresis_mismatch | at least 50 mV |  | 99.8 (50 values) |  |
-| model_delay_agreement | at most 10 % | not measured, pending | not measured, pending | not measured, pending |
+| model_delay_agreement | at most 10 % | 1.76 |  |  |
 | trk_peak | at most 0.1 V | 0.0338 | 0.024 | 0.0475 |
 | rout_pullup_at_corner | at least 32, at most 48 ohm (stretch) | 39.7 | 53.29 | 35.2 |
 | rout_pulldown_at_corner | at least 32, at most 48 ohm (stretch) | 39.64 | 39.08 | 42.12 |
@@ -87,8 +87,9 @@ One column a corner: tt 1.8 V 25 C, ss 1.62 V -40 C, ff 1.98 V 85 C. A row that 
 | receive_delay_fall | at most 5 ns | 1.592 | 2.556 | 1.322 |
 | receive_edge_errors | at most 0 | 0 | 0 | 0 |
 | idle_current | at most 20 uA | 0.7243 | 0.4099 | 5.978 |
+| rout_code_reversals | at most 0 | 0 | 0 | 0 |
 
-Every locked row and every project row is met at every corner. The stretch row rout_pullup_at_corner is missed at ss (53.3 ohm at 1.62 V and -40 C with the code trimmed at 1.8 V and 25 C); stretch rows gate nothing. model_delay_agreement waits for the model and stands in signoff/pending. The trim search picks pull-up codes 7, 10 and 4 and pull-down codes 7, 11 and 3 at tt, ss and ff.
+Every locked row and every project row is met at every corner. The stretch row rout_pullup_at_corner is missed at ss (53.3 ohm at 1.62 V and -40 C with the code trimmed at 1.8 V and 25 C); stretch rows gate nothing. The model lands within 1.76% of the extracted transmit delay at typical (1.54% at ss, 2.48% at ff), and the planted fault that crosses the pull-down code bits is caught by rout_code_reversals at every corner. The datasheet, doc/datasheet.rst, gives every row with its run, the model's figures and the trim procedure. The trim search picks pull-up codes 7, 10 and 4 and pull-down codes 7, 11 and 3 at tt, ss and ff.
 
 ### The drawn output stage, signoff/bvp_output_stage.toml
 
@@ -100,7 +101,7 @@ Every locked row and every project row is met at every corner. The stretch row r
 | area (bvp_output_stage.area_um2) | goal: at most 4,000 um² | 5,258 um² | missed, in signoff/pending |
 | planted fault upper_pmos_in_vdd_well | caught by LVS | caught | met |
 
-The planted pre-driver fault predriver_base_leg_oe is caught by the leakage row in signoff/badvoltpad.toml: 11.2 to 16.7 mA into the pad at ff in that run.
+The planted pre-driver faults are caught in signoff/badvoltpad.toml: predriver_base_leg_oe by the leakage row (11.2 to 16.7 mA into the pad at ff in that run), and predriver_pd_code_bits_crossed by the model bench's rout_code_reversals (2 at every corner).
 
 ![The drawn output stage](doc/bvp_output_stage.png)
 
