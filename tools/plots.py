@@ -54,12 +54,12 @@ def rerun(deck, name, vectors):
     return rawfile.read(deck.parent / f"{name}.raw")[-1]["vectors"]
 
 
-def footer(figure, run):
-    figure.text(0.01, 0.01, f"tools/plots.py from {run}", fontsize=7, color="grey")
-
-
-def source(run, name):
-    return f"{run} ({name})" if name else str(run)
+def finish(figure, legend_axis, run, name, png):
+    """Legend, the run under the plot, and the file."""
+    legend_axis.legend(fontsize=7)
+    figure.text(0.01, 0.01, f"tools/plots.py from {run}" + (f" ({name})" if name else ""), fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(png, dpi=100)
 
 
 # OUTPUT RESISTANCE
@@ -78,10 +78,7 @@ def plot_resistance(run, png, name=None):
         axis.set_xlabel("code")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("output resistance (ohm)")
-    axes[1].legend(fontsize=7)
-    footer(figure, source(run, name))
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(png, dpi=100)
+    finish(figure, axes[1], run, name, png)
 
 
 # PAD WAVEFORM
@@ -102,10 +99,7 @@ def plot_waveform(run, png, name=None):
         axis.set_xlabel("time (ns)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("V")
-    axes[1].legend(fontsize=7)
-    footer(figure, source(run, name))
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(png, dpi=100)
+    finish(figure, axes[1], run, name, png)
 
 
 # RECEIVER TRANSFER
@@ -121,10 +115,7 @@ def plot_receiver(run, png, name=None):
     axis.set_xlabel("die pad (V)")
     axis.set_ylabel("DIN (V)")
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    footer(figure, source(run, name))
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(png, dpi=100)
+    finish(figure, axis, run, name, png)
 
 
 def main(argv=None):
