@@ -190,7 +190,7 @@ temperature. At each corner's own supply and temperature the trimmed codes
 give the figures of rows rout_pullup_at_corner and rout_pulldown_at_corner
 in the table below. The pull-up at slow process, 1.62 V and -40 C is
 53.3 ohm, outside the 32 to 48 ohm stretch rows, because the lower
-pull-up's drive falls with VDD - |Vtp|. A lower-threshold lower pull-up
+pull-up's drive falls with VDD - \|Vtp\|. A lower-threshold lower pull-up
 would cut that, but pfet_01v8_lvt needs L of 0.35 um or more in this kit.
 
 .. figure:: pad_waveform.png
@@ -592,7 +592,7 @@ signoff wrote in the figures' run.
      -
      -
      - schematic
-   * - gate_stress: largest |Vgs|, |Vgd| or |Vgb| of any device, pad held stiffly at vpad_max DC, in transmit high, transmit low and receive, at both supply ends (transistors)
+   * - gate_stress: largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any device, pad held stiffly at vpad_max DC, in transmit high, transmit low and receive, at both supply ends (transistors)
      - at most 2.05 V
      - 2.01 (2 values)
      - 2.01 (2 values)
@@ -658,7 +658,7 @@ signoff wrote in the figures' run.
      - 99.8 (50 values)
      -
      - schematic
-   * - model_delay_agreement: |model - extracted| / extracted transmit delay, worse edge, model fitted to block simulations of the same corner
+   * - model_delay_agreement: \|model - extracted\| / extracted transmit delay, worse edge, model fitted to block simulations of the same corner
      - at most 10 %
      - 1.76
      -
@@ -831,9 +831,46 @@ pull-up legs, the lifter, the NW bias and the detector, then the VDD well
 with the lower pull-up legs and the detector's logic. It is clean in DRC
 (Magic and KLayout) and matches its schematic in LVS (netgen).
 
-AREA_TEXT
+The stage measures 5,258 um² in signoff (bvp_output_stage.area_um2),
+31% over the 4,000 um² target. It was 3,973 um² before the routing
+channels were made to keep the detector's, hold gate's and sense nodes two
+tracks and 2 um of trunk from the switching nets and before the return
+well and the 8/1 um capacitor on detect_low were added. Those changes keep
+the extracted stage's oxide voltages within 2.05 V at fast and 85 C.
+AREA_ATTEMPTS
 
 What is not met
 ---------------
 
-UNMET_TEXT
+Every row of the specification and every project row is met at every
+corner in the figures' run. What is not met, or not covered by a row:
+
+- Area: 5,258 um² against the 4,000 um² target (see Layout). It stands
+  in signoff/pending.
+- Output resistance at the corner's own supply and temperature: the
+  pull-up trimmed at 1.8 V and 25 C is 53.3 ohm at slow process, 1.62 V
+  and -40 C, outside the 32 to 48 ohm stretch row. Stretch rows gate
+  nothing.
+- Enable time: 11.6 ns from TXEN to the flag's clear at slow process,
+  1.62 V and 85 C (crossings run), over the 10 ns of the sign-off
+  corners. The enable time is therefore specified as 12 ns, which no run
+  has checked at that crossing.
+- Contention: a pad driven above VDD while OE is high is outside the
+  operating conditions. Up to the band's upper edge the oxide voltage
+  exceeds 2.05 V, and entering contention from a transmitted high leaves
+  the upper pull-up above 2.05 V for up to 9.7 ns (T1).
+- OE rising from a low pad at fast process kicks the sense node to
+  -0.15 V, so xwell_sense and xsense see 2.13 V for a moment (review
+  finding T2, a schematic deck). No bench takes OE up from a low pad with
+  a gate-voltage post step.
+- On a received 3.63 V edge TRK runs up to 0.46 V above the return well
+  for under 1 ns at fast process, extracted (T3), and NW sits up to
+  0.43 V below VDD with the pad just below VDD at -40 C (S4). Neither has
+  a row.
+- OE must not rise with the pad above VDD (S7), and the macro has no
+  power-down tolerance.
+- With the pad parked between the receiver's trips the receiver draws up
+  to 30.7 uA (S6).
+- Drain-source voltages of the pad-facing NMOS reach 2.50 V in receive
+  and 3.39 to 3.54 V against a pad held at 3.63 V in transmit, beyond the
+  1.95 V to which the models are fitted.

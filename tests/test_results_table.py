@@ -151,3 +151,9 @@ def test_rst_table_can_carry_each_rows_about_text(run):
     config.write_text(CONFIG.replace('name = "delay"', 'name = "delay"\nabout = "DOUT to die pad"', 1))
     lines = results_table.rst_table(values, config, with_about=True).splitlines()
     assert "   * - delay: DOUT to die pad" in lines and "   * - margin" in lines
+
+
+def test_rst_table_escapes_bars(run):
+    config, values = run
+    config.write_text(CONFIG.replace('name = "delay"', 'name = "delay"\nabout = "|Vgs| of the top device"', 1))
+    assert "   * - delay: \\|Vgs\\| of the top device" in results_table.rst_table(values, config, with_about=True)

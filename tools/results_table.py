@@ -142,6 +142,7 @@ def rst_table(values_file, config, pending=(), with_netlist=False, with_about=Fa
     header, body = cells(values_file, config, pending, with_netlist, with_about)
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for line in [header] + body:
+        line = [cell.replace("|", "\\|") for cell in line]
         lines.append(f"   * - {line[0]}")
         lines += [f"     - {cell}" if cell else "     -" for cell in line[1:]]
     return "\n".join(lines) + "\n"
