@@ -19,10 +19,10 @@ set devices {
     {xtrk_pull_top  nfet_01v8      100   0.18  20  trk         VDD         trk_pull    VSS  upper}
     {xtrk_pull_bot  nfet_01v8      100   0.15  20  trk_pull    trk_hold    VSS         VSS  upper}
     {xwell_vdd      pfet_01v8      2     0.5   1   return_well trk         VDD         return_well upper}
-    {xreturn_band   pfet_01v8      4     0.18  1   trk         sense       trk_return  return_well upper}
-    {xwell_sense    pfet_01v8      1     0.5   1   return_well sense       VDD         return_well upper}
-    {xreturn_lift   pfet_01v8      4     0.35  1   trk         trk         trk_return  return_well upper}
+    {xwell_sense    pfet_01v8      1     0.5   1   VDD         sense       return_well return_well upper}
     {xwell_trk      pfet_01v8      2     0.15  1   return_well VDD         trk         return_well upper}
+    {xreturn_lift   pfet_01v8      4     0.35  1   trk         trk         trk_return  return_well upper}
+    {xreturn_band   pfet_01v8      4     0.18  1   trk_return  sense       trk         return_well upper}
     {xfollow_top    nfet_01v8      0.42  0.5   1   follow      VDD         follow_load VSS  lower}
     {xbias_n        nfet_01v8      2     0.5   1   bias        bias        VSS         VSS  lower}
     {xdetect_top    nfet_01v8      0.42  2     1   detect      VDD         detect_load VSS  lower}
@@ -32,10 +32,10 @@ set devices {
     {xhold_na       nfet_01v8      0.84  0.15  1   trk_hold_b  TXEN        hold_stack  VSS  lower}
     {xhold_nb       nfet_01v8      0.84  0.15  1   hold_stack  clear       VSS         VSS  lower}
     {xhold_n        nfet_01v8      2     0.15  1   trk_hold    trk_hold_b  VSS         VSS  lower}
-    {xsense_clear   nfet_01v8      1     0.15  1   sense_load  trk_hold    VSS         VSS  lower}
     {xsense_top     nfet_01v8      1     0.25  1   sense       VDD         sense_load  VSS  bottom}
     {xsense_sink    nfet_01v8      0.42  16    1   sense_load  bias        VSS         VSS  bottom}
     {xfollow_sink   nfet_01v8      0.42  16    1   follow_load bias        VSS         VSS  bottom}
+    {xsense_clear   nfet_01v8      1     0.15  1   sense_load  trk_hold    VSS         VSS  bottom}
     {xreceive_set   pfet_01v8      0.84  0.15  1   detect_low  TXEN        VDD         VDD  lower}
     {xkeep          pfet_01v8      0.42  2     1   detect_low  clear       VDD         VDD  lower}
     {xdetect_cap    pfet_01v8      8     1     2   VDD         detect_low  VDD         VDD  lower}
@@ -269,7 +269,7 @@ set pd_x0 2.52
 set pu_x0 [expr {$pd_x0 + 0.24 * ([dict get $pd_map nf] - [dict get $pu_map nf])}]
 set pd_x1 [strip_x $pd_x0 [dict get $pd_map nf]]
 set pu_x1 [strip_x $pu_x0 [dict get $pu_map nf]]
-set edge_left -0.6
+set edge_left 0.05
 set well_inset 1.9                            ;# p+ ring to n+ ring, leaves 1.55 um from n-well to p+ tap
 set gutter [list [expr {$pd_x1 + 1.3}] [expr {$pd_x1 + 2.0}]]
 set leg_end [expr {[lindex $gutter end] + 0.3}]
@@ -287,13 +287,16 @@ proc device_columns {shape x} {
 }
 
 # One row, left to right, each device moved right until none of its stubs meets a stub of the rows already
-# placed in its band. The return well closes its row, and its first device taps it.
+# placed in its band. A device whose drain is the source of the one before it shares that stub. The return
+# well closes its row, and its first device taps it.
 proc place_row {band row} {
     global devices band_of row_start forbidden placed shapes row_end well_inset
     if {![dict exists $row_start $band,$row]} return
     set x [expr {[dict get $row_start $band,$row] + 0.7}]
     set row_columns {}
     set closed 0
+    set last_source {}
+    set last_right {}
     foreach device $devices {
         lassign $device name model w l nf drain gate source bulk placement
         if {[dict get $band_of $bulk] ne $band || $placement ne $row} continue
@@ -306,9 +309,12 @@ proc place_row {band row} {
                 dict set shape well 1
                 set x [expr {$x + $well_inset}]
                 set closed 1
+                set last_source {}
             }
         }
         dict set shapes $name $shape
+        set shared [expr {$drain eq $last_source}]
+        if {$shared} { set x [expr {$last_right + 0.7}] }
         while 1 {
             set clash 0
             foreach column [device_columns $shape $x] {
@@ -317,12 +323,19 @@ proc place_row {band row} {
                 }
             }
             if {!$clash} break
-            set x [expr {$x + 0.05}]
+            if {$shared} {
+                set x [expr {$last_right + 1.4}]
+                set shared 0
+            } else {
+                set x [expr {$x + 0.05}]
+            }
         }
         lassign [device_columns $shape $x] left centre right
         lappend row_columns $left $centre $right
         dict set placed $name [list $band $row $centre]
         set x [expr {$right + 1.4}]
+        set last_source $source
+        set last_right $right
         dict set row_end $band,$row $right
     }
     dict lappend forbidden $band {*}$row_columns
@@ -342,14 +355,20 @@ foreach device $devices {
 }
 set small_end $leg_end
 dict for {key value} $row_end { set small_end [expr {max($small_end, $value)}] }
+set well_left $small_end
+dict for {name shape} $shapes {
+    if {[dict exists $shape well]} { set well_left [expr {[lindex [dict get $placed $name] 2] - $well_inset - 1.0}] }
+}
 
 # CHANNEL TRACKS
 # Pin columns of every net in each band, then one metal-2 track a net and band, packed into slots. The leg
 # gates keep the slots nearest their row across the whole leg part, so no device stub crosses a leg stub.
 set columns [dict create]
-proc column {band net x} {
-    global columns
+set stubs [dict create N {} nw {} VDD {}]
+proc column {band net x {leg_side 1}} {
+    global columns stubs
     dict lappend columns $band,$net $x
+    dict lappend stubs $band [list $net $x $leg_side]
 }
 
 foreach device $devices {
@@ -357,9 +376,10 @@ foreach device $devices {
     lassign [dict get $placed $name] band row centre
     set shape [dict get $shapes $name]
     set half [expr {([lindex [dict get $shape strips] end] - [lindex [dict get $shape strips] 0]) / 2.0}]
-    column $band $drain [expr {$centre - $half - 0.7}]
-    column $band $gate $centre
-    column $band $source [expr {$centre + $half + 0.7}]
+    set leg_side [expr {$row eq [dict get $leg_row $band]}]
+    column $band $drain [expr {$centre - $half - 0.7}] $leg_side
+    column $band $gate $centre $leg_side
+    column $band $source [expr {$centre + $half + 0.7}] $leg_side
 }
 
 set leg_nets [dict create N {} nw {} VDD {}]
@@ -379,8 +399,7 @@ column nw PAD [lindex $gutter 1]
 column VDD TXEN $edge_left
 
 # Supply nets end on the left edge of a ring in the same band: VSS on the p+ ring of every band, nw and
-# VDD on the n+ ring of their own well. Nets that reach another band otherwise get a metal-4 trunk right
-# of the devices.
+# VDD on the n+ ring of their own well. Nets that reach another band otherwise get a metal-4 trunk.
 set anchors [dict create N,VSS 0 nw,VSS 0 VDD,VSS 0 nw,nw $well_inset VDD,VDD $well_inset]
 dict for {key x} $anchors {
     if {[dict exists $columns $key]} { dict lappend columns $key $x }
@@ -411,59 +430,151 @@ proc apart {net other} {
     return [expr {($net in $quiet_nets && $other in $loud_nets) || ($net in $loud_nets && $other in $quiet_nets)}]
 }
 
-# A trunk may pass over devices on metal 4. It needs room only where it drops into a channel, clear of
-# every stub column of that band, and it stays right of the supply and pad straps.
-set trunk_x [dict create]
-set right_end $small_end
-foreach net $trunked {
-    set x [expr {$leg_end + 0.5}]
-    while 1 {
-        set clash 0
-        foreach band [dict get $net_bands $net] {
-            dict for {key xs} $columns {
-                if {![string match $band,* $key]} continue
-                foreach column $xs { if {abs($column - $x) < 0.75} { set clash 1 } }
-            }
+# A trunk may pass over devices on metal 4, and it stays right of the supply and pad straps. Where it drops
+# into a channel it keeps clear of every stub that reaches its slot. Before the slots are known, that is every
+# stub column of the band.
+proc drop_clear {net x band} {
+    global stubs slots
+    if {![dict exists $slots $band,$net]} {
+        foreach stub [dict get $stubs $band] {
+            if {abs([lindex $stub 1] - $x) < 0.75} { return 0 }
         }
-        dict for {other column} $trunk_x {
-            if {abs($column - $x) < ([apart $net $other] ? 2.0 : 0.8)} { set clash 1 }
-        }
-        if {!$clash} break
-        set x [expr {$x + 0.05}]
+        return 1
     }
-    dict set trunk_x $net $x
-    set right_end [expr {max($right_end, $x)}]
+    set slot [dict get $slots $band,$net]
+    foreach stub [dict get $stubs $band] {
+        lassign $stub other column leg_side
+        if {abs($column - $x) >= 0.75 || ($other eq $net && abs($column - $x) < 0.001)} continue
+        set reach [dict get $slots $band,$other]
+        if {$leg_side && $slot <= $reach + 1} { return 0 }
+        if {!$leg_side && $slot >= $reach - 1} { return 0 }
+    }
+    return 1
 }
-set inner_right [expr {$right_end + 1.0}]
-set ring_right [expr {$inner_right + $well_inset}]
 
-set slots [dict create]
-set slot_count [dict create N 0 nw 0 VDD 0]
-foreach band {N nw VDD} {
-    set intervals {}
+# A trunk never runs along a stub of a net kept apart from it, in any band it crosses
+proc trunk_clear {net x} {
+    global net_bands stubs trunk_x
+    set order {N nw VDD}
+    set indices {}
+    foreach band [dict get $net_bands $net] { lappend indices [lsearch $order $band] }
+    foreach band [lrange $order [tcl::mathfunc::min {*}$indices] [tcl::mathfunc::max {*}$indices]] {
+        foreach stub [dict get $stubs $band] {
+            lassign $stub other column
+            if {[apart $net $other] && abs($column - $x) < 0.75} { return 0 }
+        }
+    }
+    foreach band [dict get $net_bands $net] {
+        if {![drop_clear $net $x $band]} { return 0 }
+    }
+    dict for {other column} $trunk_x {
+        if {abs($column - $x) < ([apart $net $other] ? 2.0 : 0.8)} { return 0 }
+    }
+    return 1
+}
+
+# Track of a net in one band as {lo hi}, with its trunk at x
+proc span {band net x} {
+    global columns leg_nets leg_end
+    set xs [dict get $columns $band,$net]
+    if {$x ne ""} { lappend xs $x }
+    set lo [tcl::mathfunc::min {*}$xs]
+    set hi [tcl::mathfunc::max {*}$xs]
+    if {$net in [dict get $leg_nets $band]} { set hi $leg_end }
+    return [list $lo $hi]
+}
+
+proc trunk_of {net} {
+    global trunk_x
+    if {[dict exists $trunk_x $net]} { return [dict get $trunk_x $net] }
+    return ""
+}
+
+# With the slots held, a trunk at x must leave its tracks clear of every track in the same slot and apart
+# from the nets kept apart from it
+proc tracks_clear {net x} {
+    global columns slots
     dict for {key xs} $columns {
-        lassign [split $key ,] b net
-        if {$b ne $band} continue
-        if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
-        set lo [tcl::mathfunc::min {*}$xs]
-        set hi [tcl::mathfunc::max {*}$xs]
-        if {$net in [dict get $leg_nets $band]} { set hi $leg_end }
-        lappend intervals [list $net $lo $hi]
+        lassign [split $key ,] band other
+        if {$other eq $net || ![dict exists $columns $band,$net]} continue
+        lassign [span $band $net $x] lo hi
+        lassign [span $band $other [trunk_of $other]] other_lo other_hi
+        set distance [expr {abs([dict get $slots $band,$net] - [dict get $slots $band,$other])}]
+        if {$distance == 0 && $other_lo < $hi + 0.6 && $other_hi > $lo - 0.6} { return 0 }
+        if {$distance <= 2 && [apart $net $other] && $other_lo < $hi && $other_hi > $lo} { return 0 }
     }
-    # tracks of each slot as {net lo hi}
+    return 1
+}
+
+# Trunk places from the left, every 0.05 um and on each stub of the net's own, where the drop can sit on the
+# stub's end. A net whose pull-down band pins all sit in the return well starts there, so that its track does
+# not run over the well, which its edges would kick.
+proc trunk_candidates {net} {
+    global leg_end stubs well_left
+    set start [expr {$leg_end + 0.5}]
+    set inside 0
+    foreach stub [dict get $stubs N] {
+        lassign $stub other column
+        if {$other ne $net} continue
+        if {$column < $well_left} { set inside 0; break }
+        if {!$inside || $column < $start} { set start $column }
+        set inside 1
+    }
+    if {!$inside} { set start [expr {$leg_end + 0.5}] }
+    set candidates {}
+    for {set x $start} {$x < 200} {set x [expr {$x + 0.05}]} { lappend candidates $x }
+    dict for {band entries} $stubs {
+        foreach stub $entries {
+            lassign $stub other column
+            if {$other eq $net && $column >= $start} { lappend candidates $column }
+        }
+    }
+    return [lsort -real -unique $candidates]
+}
+
+# Each trunk in turn, in the order given, moves to the leftmost place that holds against the others, until none
+# moves. Returns 0 if a trunk finds no place.
+proc place_trunks {order} {
+    global trunk_x leg_end slots
+    for {set sweep 0} {$sweep < 10} {incr sweep} {
+        set moved 0
+        foreach net $order {
+            set old [trunk_of $net]
+            dict unset trunk_x $net
+            set x {}
+            foreach candidate [trunk_candidates $net] {
+                if {[trunk_clear $net $candidate] && ([dict size $slots] == 0 || [tracks_clear $net $candidate])} {
+                    set x $candidate
+                    break
+                }
+            }
+            if {$x eq ""} { return 0 }
+            dict set trunk_x $net $x
+            if {$old eq "" || abs($old - $x) > 0.01} { set moved 1 }
+        }
+        if {!$moved} { return 1 }
+    }
+    return 1
+}
+
+# Slots of one band's tracks, first fit in the order given. The leg gates keep the slots nearest their row.
+proc fit_slots {band intervals} {
+    global leg_nets leg_end edge_left
     set held {}
+    set result [dict create]
     foreach net [dict get $leg_nets $band] {
-        dict set slots $band,$net [llength $held]
-        lappend held [list [list $net -0.6 $leg_end]]
+        dict set result $net [llength $held]
+        lappend held [list [list $net $edge_left $leg_end]]
     }
-    foreach interval [lsort -real -index 1 $intervals] {
+    foreach interval $intervals {
         lassign $interval net lo hi
         if {$net in [dict get $leg_nets $band]} continue
         set slot 0
         while 1 {
             set clash 0
             foreach track [lindex $held $slot] {
-                if {[lindex $track 2] > $lo - 0.6} { set clash 1 }
+                lassign $track other other_lo other_hi
+                if {$other_lo < $hi + 0.6 && $other_hi > $lo - 0.6} { set clash 1 }
             }
             foreach near [list [expr {$slot - 2}] [expr {$slot - 1}] [expr {$slot + 1}] [expr {$slot + 2}]] {
                 if {$near < 0} continue
@@ -477,10 +588,142 @@ foreach band {N nw VDD} {
         }
         while {$slot >= [llength $held]} { lappend held {} }
         lset held $slot [concat [lindex $held $slot] [list [list $net $lo $hi]]]
-        dict set slots $band,$net $slot
+        dict set result $net $slot
     }
-    dict set slot_count $band [llength $held]
+    return [list [llength $held] $result]
 }
+
+# Tracks sorted by their left end, or grouped loud, quiet and other in every order, with the left end or the
+# longest first inside a group. The packing with the fewest slots is kept, the first of equals.
+proc pack_slots {} {
+    global columns slots slot_count quiet_nets loud_nets
+    set slots [dict create]
+    set slot_count [dict create N 0 nw 0 VDD 0]
+    foreach band {N nw VDD} {
+        set intervals {}
+        dict for {key xs} $columns {
+            lassign [split $key ,] b net
+            if {$b ne $band} continue
+            lassign [span $band $net [trunk_of $net]] lo hi
+            set group [expr {$net in $loud_nets ? 0 : ($net in $quiet_nets ? 1 : 2)}]
+            lappend intervals [list $net $lo $hi $group [expr {$lo - $hi}]]
+        }
+        set orders [list [lsort -real -index 1 $intervals]]
+        foreach groups {{0 1 2} {0 2 1} {1 0 2} {1 2 0} {2 0 1} {2 1 0}} {
+            foreach key {1 4} {
+                set order {}
+                foreach group $groups {
+                    set members {}
+                    foreach interval $intervals { if {[lindex $interval 3] == $group} { lappend members $interval } }
+                    lappend order {*}[lsort -real -index $key $members]
+                }
+                lappend orders $order
+            }
+        }
+        set best {}
+        foreach order $orders {
+            set packed [fit_slots $band $order]
+            if {$best eq "" || [lindex $packed 0] < [lindex $best 0]} { set best $packed }
+        }
+        dict set slot_count $band [lindex $best 0]
+        dict for {net slot} [lindex $best 1] { dict set slots $band,$net $slot }
+    }
+}
+
+# One um of width costs about as much area as two slots
+proc layout_cost {} {
+    global trunk_x small_end slot_count
+    set right $small_end
+    dict for {net x} $trunk_x { set right [expr {max($right, $x)}] }
+    return [expr {$right + 0.5 * ([dict get $slot_count N] + [dict get $slot_count nw] + [dict get $slot_count VDD])}]
+}
+
+# Trunks clear of every stub column first, which always holds, and slots packed on those tracks. Then the
+# trunks move left with the slots held, and the slots are packed again on the shorter tracks, a few times
+# over for each order of the trunks. The cheapest of these is kept.
+set orders [list $trunked [lreverse $trunked]]
+foreach group [list $loud_nets $quiet_nets] {
+    set first {}
+    set rest {}
+    foreach net $trunked { if {$net in $group} { lappend first $net } else { lappend rest $net } }
+    lappend orders [concat $first $rest] [concat $rest $first]
+}
+set best {}
+foreach order $orders {
+    set slots [dict create]
+    set trunk_x [dict create]
+    place_trunks $order
+    pack_slots
+    for {set pass 0} {$pass < 6} {incr pass} {
+        if {$pass > 0} { pack_slots }
+        if {![place_trunks $order]} break
+        set cost [layout_cost]
+        if {$best eq "" || $cost < [lindex $best 0] - 1e-6} { set best [list $cost $trunk_x $slots $slot_count $order] }
+    }
+}
+lassign $best cost trunk_x slots slot_count order
+
+# A search over the slots of each band for a packing a slot shorter than the best first fit. It gives up after a
+# fixed number of steps. The trunks are then placed again on the new slots, and the packing is taken only if
+# that costs less.
+proc search_slots {tracks assigned limit} {
+    global search_steps search_result
+    if {[incr search_steps] > 100000} { return 0 }
+    if {[llength $tracks] == 0} {
+        set search_result $assigned
+        return 1
+    }
+    set tracks [lassign $tracks track]
+    lassign $track net lo hi
+    for {set slot 0} {$slot < $limit} {incr slot} {
+        set clash 0
+        foreach other $assigned {
+            lassign $other other_net other_lo other_hi other_slot
+            set distance [expr {abs($slot - $other_slot)}]
+            if {$distance == 0 && $other_lo < $hi + 0.6 && $other_hi > $lo - 0.6} { set clash 1; break }
+            if {$distance <= 2 && [apart $net $other_net] && $other_lo < $hi && $other_hi > $lo} { set clash 1; break }
+        }
+        if {$clash} continue
+        if {[search_slots $tracks [concat $assigned [list [list $net $lo $hi $slot]]] $limit]} { return 1 }
+        if {$search_steps > 100000} { return 0 }
+    }
+    return 0
+}
+
+foreach band {N nw VDD} {
+    while 1 {
+        set fixed {}
+        set tracks {}
+        dict for {key xs} $columns {
+            lassign [split $key ,] b net
+            if {$b ne $band} continue
+            lassign [span $band $net [trunk_of $net]] lo hi
+            if {$net in [dict get $leg_nets $band]} {
+                lappend fixed [list $net $edge_left $leg_end [dict get $slots $key]]
+            } else {
+                lappend tracks [list $net $lo $hi [expr {$lo - $hi}]]
+            }
+        }
+        set search_steps 0
+        set search_result {}
+        set limit [expr {[dict get $slot_count $band] - 1}]
+        if {![search_slots [lsort -real -index 3 $tracks] $fixed $limit]} break
+        set kept [list $trunk_x $slots $slot_count]
+        foreach entry $search_result { dict set slots $band,[lindex $entry 0] [lindex $entry 3] }
+        dict set slot_count $band $limit
+        if {![place_trunks $order] || [layout_cost] > $cost - 1e-6} {
+            lassign $kept trunk_x slots slot_count
+            break
+        }
+        set cost [layout_cost]
+    }
+}
+puts "slots: $slot_count"
+
+set right_end $small_end
+dict for {net x} $trunk_x { set right_end [expr {max($right_end, $x)}] }
+set inner_right [expr {$right_end + 0.6}]
+set ring_right [expr {$inner_right + $well_inset}]
 
 # FLOORPLAN IN Y
 # Bands from the pad edge up: pull-down (p+ ring), dynamic well (n+ ring on nw inside a p+ ring) and VDD
@@ -831,11 +1074,17 @@ foreach device $devices {
     pin $band $drain m2 $xd $yd
     pin $band $source m2 $xs $ys
 
-    # The return well runs under the channel's top tracks. Its n+ ring meets the first device's drain bar at
-    # the drain stub and reaches round every later device of the row.
+    # The return well runs down under the whole channel to the empty ends of the rows below it. It needs that
+    # area of well for its capacitance to the substrate, against which the trk_return edge at an OE fall
+    # kicks it above VDD. Its n+ ring meets the first device's drain bar at the drain stub and reaches round
+    # every later device of the row.
     if {[dict exists $shape well]} {
-        set y_ring [expr {$cy - [dict get $shape finger] / 2.0 - [dict get $shape reach] - 0.8}]
-        if {$y_ring - $well_inset < $low + 0.3} { error "$name: the channel is too low for the return well" }
+        set y_ring [expr {$low - 0.5}]
+        foreach below {lower bottom} {
+            if {[dict exists $row_end $band,$below] && [dict get $row_end $band,$below] > $xd - $well_inset - 0.7} {
+                error "$name: the $below row runs under the return well"
+            }
+        }
         ring p [expr {$xd - $well_inset}] [expr {$y_ring - $well_inset}] $ring_right $y_nw_band
         # Where an edge of this ring ends on the band ring, the kit's contact strip stops 0.3 um short of it,
         # closer than the contact spacing to the band ring's own strip. That end is left as p+ tap under li.
