@@ -488,3 +488,34 @@ SIGNOFF variables pointed at that run folder), and then from
   hand to a copy of the project), the bench at tt_1v80_25c prints
   rout_pulldown_code_reversals = 2. By the legs' weights they fall at
   codes 4 and 12.
+
+Area attempts
+-------------
+
+The third cut came out at 5,258 um² against the 4,000 um² target. Three
+attempts were made to shrink it without touching the circuit. Each was
+checked with ``signoff run signoff/bvp_output_stage.toml`` (area, DRC, LVS)
+and then with ``signoff sim signoff/badvoltpad.toml release --corner
+ff_1v98_85c`` and the same for recovery, the two rows that the extracted
+couplings had pushed to the limit. Before the attempts these read 2.0493
+and 2.0478 V.
+
+- First attempt: the metal-4 trunks may drop into a channel wherever no
+  stub that reaches their slot lies within 0.75 um, instead of only to the
+  right of every stub column, and the slots are packed in several orders
+  and by a bounded search, still with the quiet nets two slots and 2 um
+  of trunk from the loud ones. Abutting devices that share a net share its
+  stub, and the wells' n+ rings end 0.6 um past the last stub. The stage
+  came to 3,942.5 um², clean in DRC and LVS, but release_gate_stress rose
+  to 2.0732 V (recovery 2.0466 V). A trunk now ran over the return well,
+  whose edges kick it at an OE fall. Not taken.
+- Second attempt: a variant of the first whose script was not kept.
+  release_gate_stress was 2.0546 V (recovery 2.0466 V). Not taken.
+- Third attempt: the first, with each trunk of a net whose pull-down band
+  pins all sit in the return well started at the well, so that no trunk
+  runs over it, and the return well carried down under the whole channel
+  to the empty ends of the rows below, which adds well capacitance to the
+  substrate against the trk_return edge. 3,989.8 um², clean in DRC and
+  LVS, release_gate_stress 2.0493 V and recovery_gate_stress 2.0469 V at
+  ff_1v98_85c. Taken. The whole sign-off run of every row at every corner
+  on this layout is the CI run named in the datasheet.
