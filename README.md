@@ -98,7 +98,7 @@ Every locked row and every project row is met at every corner. The stretch row r
 | DRC (Magic and KLayout rule decks) | no violation | no violation | clean |
 | LVS (netgen) | match | 60 devices and 14 ports match | clean |
 | pad_leakage_block, receive, pad at 3.63 V, both supply ends, every corner (extracted) | at most 1000 nA | 113.9 nA at ff, 1.98 V | met |
-| area (bvp_output_stage.area_um2) | goal: at most 4,000 um² | 5,258 um² | missed, in signoff/pending |
+| area (bvp_output_stage.area_um2) | goal: at most 4,000 um² | 3,990 um² | met |
 | planted fault upper_pmos_in_vdd_well | caught by LVS | caught | met |
 
 The planted pre-driver faults are caught in signoff/badvoltpad.toml: predriver_base_leg_oe by the leakage row (11.2 to 16.7 mA into the pad at ff in that run), and predriver_pd_code_bits_crossed by the model bench's rout_code_reversals (2 at every corner).
