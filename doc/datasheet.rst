@@ -39,14 +39,13 @@ code legs (1, 2, 4 and 8 units), each leg built from one unit finger. The
 pre-driver gates the legs from DOUT, OE and the codes, and its last stages
 are skewed so that one side turns off before the other turns on.
 
-Every figure in this datasheet comes from one sign-off run of commit
-40e40ec in the project's checkout on 8 cores, ``signoff run
-signoff/badvoltpad.toml`` (27 minutes) and ``signoff run
-signoff/bvp_output_stage.toml``, called the figures' run below, unless
-another run is named. Both ended as CI requires: SIGNOFF PASS for the
-macro and SIGNOFF OPEN for the drawn stage, whose only open item is the
-area goal. The circuits, layout script and benches of that commit are
-those of this release.
+Every figure in this datasheet comes from the CI run of commit a569860,
+``bash .ci/run`` on a fresh clone with an empty HOME on 8 cores, which
+runs ``signoff run`` on signoff/badvoltpad.toml and
+signoff/bvp_output_stage.toml. It is called the figures' run below, and
+another run is named where one is used. Both configurations ended
+SIGNOFF PASS, with nothing pending. The circuits, layout script and
+benches of that commit are those of this release.
 
 Pins
 ----
@@ -241,7 +240,7 @@ DIN, VDD/2 to VDD/2, with the module's 1 ns edges through 50 ohm.
      - 695 mV
    * - Receive delay, die pad to DIN, rising / falling
      - 0.96 / 1.59 ns
-     - 1.69 / 2.56 ns
+     - 1.69 / 2.55 ns
      - 0.70 / 1.32 ns
 
 In the 50-sample mismatch run at slow, 1.62 V and -40 C the thresholds
@@ -339,13 +338,13 @@ within 2.05 V again, up to 3.63 V.
      - 0.56 V
      - 2.36 V
      - 0.56 V
-     - 58.6 Mohm
+     - 45.2 Mohm
    * - ss_1v62_m40c
-     - 2.05 to 2.34 V
-     - 0.72 V
-     - 2.34 V
-     - 0.73 V
-     - 66.5 Mohm
+     - 2.05 to 2.32 V
+     - 0.70 V
+     - 2.32 V
+     - 0.70 V
+     - 54.8 Mohm
    * - ff_1v98_85c
      - 2.05 to 2.44 V
      - 0.46 V
@@ -356,7 +355,7 @@ within 2.05 V again, up to 3.63 V.
 The band is measured by the nwell bench's transmit sweeps (pad forced in
 20 mV steps, DOUT high and low) in the figures' run. The upper edge is
 held at most VDD + 0.8 V by row contention_band_top. In the band the pad
-forward biases the dynamic well's junction by up to 0.73 V, so a module
+forward biases the dynamic well's junction by up to 0.70 V, so a module
 that drives the line into the band while the macro transmits will also
 draw junction current.
 
@@ -404,25 +403,25 @@ runs at VDD - 50 mV and VDD + 50 mV.
      - ss_1v62_m40c
      - ff_1v98_85c
    * - Transmit delay, rising, model / transistors
-     - 1.058 / 1.077 ns
-     - 1.538 / 1.562 ns
-     - 0.707 / 0.725 ns
+     - 1.059 / 1.077 ns
+     - 1.538 / 1.564 ns
+     - 0.706 / 0.724 ns
    * - Transmit delay, falling, model / transistors
-     - 1.233 / 1.244 ns
-     - 1.495 / 1.510 ns
-     - 1.111 / 1.131 ns
+     - 1.232 / 1.246 ns
+     - 1.495 / 1.512 ns
+     - 1.111 / 1.133 ns
    * - delay_error_pct, worse edge (row: at most 10% at tt)
-     - 1.76
-     - 1.54
+     - 1.75
+     - 1.66
      - 2.48
    * - Pre-driver, DOUT to leg gate, rising / falling
      - 0.315 / 0.423 ns
      - 0.392 / 0.649 ns
      - 0.274 / 0.325 ns
    * - Pad node capacitance at VDD/2, pull-up / pull-down driving
-     - 0.75 / 0.91 pF
+     - 0.75 / 0.92 pF
      - 0.58 / 0.46 pF
-     - 0.87 / 1.10 pF
+     - 0.88 / 1.10 pF
    * - Output resistance at the trimmed codes, pull-up / pull-down
      - 39.70 / 39.64 ohm
      - 40.05 / 39.94 ohm
@@ -436,17 +435,17 @@ runs at VDD - 50 mV and VDD + 50 mV.
      - 0
      - 0
    * - Delay slope against VDD, rising / falling, model
-     - -0.544 / -0.656 ps/mV
-     - -1.553 / -1.471 ps/mV
-     - -0.382 / -0.310 ps/mV
+     - -0.541 / -0.656 ps/mV
+     - -1.519 / -1.470 ps/mV
+     - -0.374 / -0.309 ps/mV
    * - Delay slope against VDD, rising / falling, transistors
-     - -0.588 / -0.684 ps/mV
-     - -1.671 / -1.710 ps/mV
-     - -0.379 / -0.377 ps/mV
+     - -0.586 / -0.682 ps/mV
+     - -1.633 / -1.696 ps/mV
+     - -0.365 / -0.379 ps/mV
    * - Supply-induced delay error for 50 mV of ripple, model / transistors
-     - 32.8 / 34.2 ps
-     - 77.7 / 85.5 ps
-     - 19.1 / 19.0 ps
+     - 32.8 / 34.1 ps
+     - 75.9 / 84.8 ps
+     - 18.7 / 19.0 ps
 
 The transistor slopes come from the transmit transient at VDD - 50 mV and
 VDD + 50 mV in the same bench. With the pull-down code bits 1 and 2
@@ -577,24 +576,24 @@ signoff wrote in the figures' run.
    * - delay_rise: DOUT to die pad, 50% to 50%, pad rising, into the stated load (extracted)
      - at most 4 ns
      - 1.077
-     - 1.562
-     - 0.7245
+     - 1.564
+     - 0.7238
      - schematic
    * - delay_fall: DOUT to die pad, 50% to 50%, pad falling, into the stated load (extracted)
      - at most 4 ns
-     - 1.244
-     - 1.51
-     - 1.131
+     - 1.246
+     - 1.512
+     - 1.133
      - schematic
    * - supply_power: VDD power, DOUT a 20 MHz square wave, into the stated load (transistors)
      - at most 2 mW
-     - 0.8467
+     - 0.8466
      -
      -
      - schematic
    * - gate_stress: largest \|Vgs\|, \|Vgd\| or \|Vgb\| of any device, pad held stiffly at vpad_max DC, in transmit high, transmit low and receive, at both supply ends (transistors)
      - at most 2.05 V
-     - 2.01 (2 values)
+     - 2.011 (2 values)
      - 2.01 (2 values)
      - 2.01 (2 values)
      - schematic
@@ -602,11 +601,11 @@ signoff wrote in the figures' run.
      - at most 1000 nA
      -
      -
-     - 113.9 (2 values)
+     - 113.8 (2 values)
      - schematic
    * - leakage_typical: current into the pad in receive mode, pad at vpad_max
      - at most 100 nA (stretch)
-     - 45.85
+     - 45.82
      -
      -
      - schematic
@@ -636,7 +635,7 @@ signoff wrote in the figures' run.
      - schematic
    * - hysteresis: rising less falling threshold (transistors)
      - at least 50 mV
-     - 142.8
+     - 142.7
      - 105.3
      - 185.4
      - schematic
@@ -660,15 +659,15 @@ signoff wrote in the figures' run.
      - schematic
    * - model_delay_agreement: \|model - extracted\| / extracted transmit delay, worse edge, model fitted to block simulations of the same corner
      - at most 10 %
-     - 1.76
+     - 1.745
      -
      -
      - schematic
    * - trk_peak: TRK during transmit edges at the trimmed codes, code 0 and code 15 (transistors)
      - at most 0.1 V
-     - 0.0338
-     - 0.024
-     - 0.0475
+     - 0.0335
+     - 0.0223
+     - 0.0454
      - schematic
    * - rout_pullup_at_corner: the code trimmed at 1.8 V and 25 C, at the corner's own supply and temperature, V/I with the pad forced 0.36 V below VDD (transistors)
      - at least 32, at most 48 ohm (stretch)
@@ -684,9 +683,9 @@ signoff wrote in the figures' run.
      - schematic
    * - nwell_tie: NW tie resistance at every pad level 0 to vpad_max, up and down, in every mode (transistors)
      - at most 1 Mohm
-     - 0.3444
-     - 0.5742
-     - 0.2895
+     - 0.4161
+     - 0.5458
+     - 0.2653
      - schematic
    * - nwell_forward_bias: pad less NW, receive at every level and transmit up to VDD + 0.2 V (transistors)
      - at most 0.3 V
@@ -696,7 +695,7 @@ signoff wrote in the figures' run.
      - schematic
    * - nwell_pad_current: pad current in receive at every level of the sweep (transistors)
      - at most 1000 nA
-     - 503.3
+     - 503.2
      - 240.6
      - 889.4
      - schematic
@@ -709,43 +708,43 @@ signoff wrote in the figures' run.
    * - contention_band_top: the contention band's upper edge less VDD: the highest transmit pad level with an oxide voltage over 2.05 V (transistors)
      - at most 0.8 V
      - 0.56
-     - 0.72
+     - 0.7
      - 0.46
      - schematic
    * - trk_after_fall: TRK less PAD over 20 us after a receive fall from vpad_max (transistors)
      - at most 2.05 V
-     - 1.956
-     - 1.916
-     - 2.03
+     - 1.932
+     - 1.885
+     - 2.002
      - schematic
    * - first_rise_after_receive: first DOUT rise 10 ns after OE, OE 20 ns after the module lets go of a high line (transistors)
      - at most 4 ns
-     - 1.062
-     - 1.608
-     - 0.6917
+     - 1.059
+     - 1.589
+     - 0.6914
      - schematic
    * - first_fall_after_receive: first DOUT fall after the same turnaround (transistors)
      - at most 4 ns
-     - 1.205
-     - 1.533
-     - 1.061
+     - 1.208
+     - 1.529
+     - 1.063
      - schematic
    * - recovery_gate_stress: largest oxide voltage through that turnaround and its first edges (transistors)
      - at most 2.05 V
      - 1.875
-     - 1.831
-     - 2.048
+     - 1.78
+     - 2.047
      - schematic
    * - trk_release_ns: OE falling to TRK within 0.2 V of VDD, DOUT high and the pad left at VDD (transistors)
      - at most 20 ns
-     - 4.732
-     - 7.362
-     - 3.675
+     - 4.466
+     - 6.787
+     - 3.494
      - schematic
    * - release_gate_stress: largest oxide voltage through that release and a vpad_max edge from the module 20 ns later (transistors)
      - at most 2.05 V
-     - 1.875
-     - 2.024
+     - 1.889
+     - 2.025
      - 2.049
      - schematic
    * - rxi_margin: blocker pass level less the rising threshold (transistors)
@@ -762,15 +761,15 @@ signoff wrote in the figures' run.
      - schematic
    * - receive_delay_rise: die pad to DIN, VDD/2 to VDD/2, worst received rise from the module's 1 ns edges through 50 ohm into the stated load (transistors)
      - at most 5 ns
-     - 0.9593
+     - 0.9625
      - 1.692
-     - 0.7014
+     - 0.6994
      - schematic
    * - receive_delay_fall: die pad to DIN, VDD/2 to VDD/2, worst received fall, one of them after a 1.2 us high (transistors)
      - at most 5 ns
      - 1.592
-     - 2.556
-     - 1.322
+     - 2.551
+     - 1.319
      - schematic
    * - receive_edge_errors: DIN edges missed, doubled or not simulated over a long high and 18 pulses at 20 MHz from the module (transistors)
      - at most 0
@@ -780,8 +779,8 @@ signoff wrote in the figures' run.
      - schematic
    * - idle_current: VDD current of the whole macro from a settled transient, worst of receive with the pad low and at vext, and transmit with DOUT high and low (transistors)
      - at most 20 uA
-     - 0.7243
-     - 0.4099
+     - 0.7242
+     - 0.4098
      - 5.978
      - schematic
    * - rout_code_reversals: code steps, both sides together, at which the model's output resistance fails to fall as the code rises, built from leg currents simulated through the code pins and the pre-driver at 1.8 V and 25 C (transistors)
@@ -810,9 +809,9 @@ at both supply ends. DRC is clean in Magic and KLayout and LVS matches
      - netlist
    * - pad_leakage_block: pad current of the output stage alone in receive (every leg off, TXEN low), pad held at vpad_max, current from a settled transient (extracted)
      - at most 1000 nA
-     - 60.42 (2 values)
-     - 70.16 (2 values)
-     - 113.9 (2 values)
+     - 60.39 (2 values)
+     - 70.12 (2 values)
+     - 113.8 (2 values)
      - layout
 
 Layout

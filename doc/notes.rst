@@ -311,8 +311,8 @@ separated.
   taken, because it would move the extracted kicks again.
 - Each separation costs channel height or width: the stage grew from
   64.1 by 59.1 um (3,798 um² at the second cut, 3,973 um² with xnw_trk at
-  80 um) to 5,258 um² (signoff's figure). The area goal of 4,000 um² is
-  missed and stands in signoff/pending.
+  80 um) to 5,258 um² (signoff's figure). That missed the 4,000 um² area
+  goal, which the third of the area attempts below meets.
 
 Benches
 -------

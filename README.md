@@ -40,7 +40,7 @@ The top subcircuit is `badvoltpad PAD DOUT OE PU_CODE0 PU_CODE1 PU_CODE2 PU_CODE
 
 ## Results
 
-The figures below come from the sign-off run of commit 40e40ec: `signoff run signoff/badvoltpad.toml` (27 minutes on 8 cores, SIGNOFF PASS) and `signoff run signoff/bvp_output_stage.toml` (SIGNOFF OPEN, the area goal open), the same commands that CI runs. The circuits, layout script, benches and configurations of that commit are those of this one. CI writes the same values file on every run, so the table can be remade from any CI run's build folder with the command below.
+The figures below come from the CI run of commit a569860, `bash .ci/run` on a fresh clone with an empty HOME on 8 cores, which took 31 minutes and ran `signoff run` on both configurations, each ending SIGNOFF PASS with signoff/pending empty. The circuits, layout script, benches and configurations of that commit are those of this one; later commits change documents only. CI writes the same values file on every run, so the table can be remade from any CI run's build folder with the command below.
 
 Every macro bench simulates the drawn output stage as extracted from its layout (wiring capacitance, no wiring resistance; `parasitics = "c"` in signoff/badvoltpad.toml), with the pre-driver and receiver as schematics and the top level's estimated wire loads between blocks. signoff marks such runs "on the schematic", because not every block is extracted. So the output stage's part of every figure, delay and leakage included, is extracted, and the pre-driver's and receiver's parts are schematic (transistors with junction areas and estimated wire loads).
 
@@ -52,44 +52,44 @@ One column a corner: tt 1.8 V 25 C, ss 1.62 V -40 C, ff 1.98 V 85 C. A row that 
 |---|---|---|---|---|
 | function_typical | at most 0 | 0 |  |  |
 | function | at most 0 | 0 | 0 | 0 |
-| delay_rise | at most 4 ns | 1.077 | 1.562 | 0.7245 |
-| delay_fall | at most 4 ns | 1.244 | 1.51 | 1.131 |
-| supply_power | at most 2 mW | 0.8467 |  |  |
-| gate_stress | at most 2.05 V | 2.01 (2 values) | 2.01 (2 values) | 2.01 (2 values) |
-| leakage | at most 1000 nA |  |  | 113.9 (2 values) |
-| leakage_typical | at most 100 nA (stretch) | 45.85 |  |  |
+| delay_rise | at most 4 ns | 1.077 | 1.564 | 0.7238 |
+| delay_fall | at most 4 ns | 1.246 | 1.512 | 1.133 |
+| supply_power | at most 2 mW | 0.8466 |  |  |
+| gate_stress | at most 2.05 V | 2.011 (2 values) | 2.01 (2 values) | 2.01 (2 values) |
+| leakage | at most 1000 nA |  |  | 113.8 (2 values) |
+| leakage_typical | at most 100 nA (stretch) | 45.82 |  |  |
 | rout_pullup_trimmed | at least 37.2, at most 42.8 ohm | 39.7 | 40.05 | 39.37 |
 | rout_pulldown_trimmed | at least 37.2, at most 42.8 ohm | 39.64 | 39.94 | 39.85 |
 | threshold_rising | at least 0.5, at most 1.1 V | 0.7852 | 0.7513 | 0.8231 |
 | threshold_falling | at least 0.5, at most 1.1 V | 0.6424 | 0.646 | 0.6378 |
-| hysteresis | at least 50 mV | 142.8 | 105.3 | 185.4 |
+| hysteresis | at least 50 mV | 142.7 | 105.3 | 185.4 |
 | threshold_rising_mismatch | at least 0.5, at most 1.1 V |  | 0.7332 to 0.7707 (50 values) |  |
 | threshold_falling_mismatch | at least 0.5, at most 1.1 V |  | 0.6309 to 0.663 (50 values) |  |
 | hysteresis_mismatch | at least 50 mV |  | 99.8 (50 values) |  |
-| model_delay_agreement | at most 10 % | 1.76 |  |  |
-| trk_peak | at most 0.1 V | 0.0338 | 0.024 | 0.0475 |
+| model_delay_agreement | at most 10 % | 1.745 |  |  |
+| trk_peak | at most 0.1 V | 0.0335 | 0.0223 | 0.0454 |
 | rout_pullup_at_corner | at least 32, at most 48 ohm (stretch) | 39.7 | 53.29 | 35.2 |
 | rout_pulldown_at_corner | at least 32, at most 48 ohm (stretch) | 39.64 | 39.08 | 42.12 |
-| nwell_tie | at most 1 Mohm | 0.3444 | 0.5742 | 0.2895 |
+| nwell_tie | at most 1 Mohm | 0.4161 | 0.5458 | 0.2653 |
 | nwell_forward_bias | at most 0.3 V | 0.2 | 0.2 | 0.1998 |
-| nwell_pad_current | at most 1000 nA | 503.3 | 240.6 | 889.4 |
+| nwell_pad_current | at most 1000 nA | 503.2 | 240.6 | 889.4 |
 | nwell_gate_stress | at most 2.05 V | 2.04 | 2.04 | 2.04 |
-| contention_band_top | at most 0.8 V | 0.56 | 0.72 | 0.46 |
-| trk_after_fall | at most 2.05 V | 1.956 | 1.916 | 2.03 |
-| first_rise_after_receive | at most 4 ns | 1.062 | 1.608 | 0.6917 |
-| first_fall_after_receive | at most 4 ns | 1.205 | 1.533 | 1.061 |
-| recovery_gate_stress | at most 2.05 V | 1.875 | 1.831 | 2.048 |
-| trk_release_ns | at most 20 ns | 4.732 | 7.362 | 3.675 |
-| release_gate_stress | at most 2.05 V | 1.875 | 2.024 | 2.049 |
+| contention_band_top | at most 0.8 V | 0.56 | 0.7 | 0.46 |
+| trk_after_fall | at most 2.05 V | 1.932 | 1.885 | 2.002 |
+| first_rise_after_receive | at most 4 ns | 1.059 | 1.589 | 0.6914 |
+| first_fall_after_receive | at most 4 ns | 1.208 | 1.529 | 1.063 |
+| recovery_gate_stress | at most 2.05 V | 1.875 | 1.78 | 2.047 |
+| trk_release_ns | at most 20 ns | 4.466 | 6.787 | 3.494 |
+| release_gate_stress | at most 2.05 V | 1.889 | 2.025 | 2.049 |
 | rxi_margin | at least 150 mV |  | 300.9 |  |
 | rxi_margin_mismatch | at least 150 mV |  | 283.3 (50 values) |  |
-| receive_delay_rise | at most 5 ns | 0.9593 | 1.692 | 0.7014 |
-| receive_delay_fall | at most 5 ns | 1.592 | 2.556 | 1.322 |
+| receive_delay_rise | at most 5 ns | 0.9625 | 1.692 | 0.6994 |
+| receive_delay_fall | at most 5 ns | 1.592 | 2.551 | 1.319 |
 | receive_edge_errors | at most 0 | 0 | 0 | 0 |
-| idle_current | at most 20 uA | 0.7243 | 0.4099 | 5.978 |
+| idle_current | at most 20 uA | 0.7242 | 0.4098 | 5.978 |
 | rout_code_reversals | at most 0 | 0 | 0 | 0 |
 
-Every locked row and every project row is met at every corner. The stretch row rout_pullup_at_corner is missed at ss (53.3 ohm at 1.62 V and -40 C with the code trimmed at 1.8 V and 25 C); stretch rows gate nothing. The model lands within 1.76% of the extracted transmit delay at typical (1.54% at ss, 2.48% at ff), and the planted fault that crosses the pull-down code bits is caught by rout_code_reversals at every corner. The datasheet, doc/datasheet.rst, gives every row with its run, the model's figures and the trim procedure. The trim search picks pull-up codes 7, 10 and 4 and pull-down codes 7, 11 and 3 at tt, ss and ff.
+Every locked row and every project row is met at every corner. The stretch row rout_pullup_at_corner is missed at ss (53.3 ohm at 1.62 V and -40 C with the code trimmed at 1.8 V and 25 C); stretch rows gate nothing. The model lands within 1.75% of the extracted transmit delay at typical (1.66% at ss, 2.48% at ff), and the planted fault that crosses the pull-down code bits is caught by rout_code_reversals at every corner. The datasheet, doc/datasheet.rst, gives every row with its run, the model's figures and the trim procedure. The trim search picks pull-up codes 7, 10 and 4 and pull-down codes 7, 11 and 3 at tt, ss and ff.
 
 ### The drawn output stage, signoff/bvp_output_stage.toml
 
@@ -97,7 +97,7 @@ Every locked row and every project row is met at every corner. The stretch row r
 |---|---|---|---|
 | DRC (Magic and KLayout rule decks) | no violation | no violation | clean |
 | LVS (netgen) | match | 60 devices and 14 ports match | clean |
-| pad_leakage_block, receive, pad at 3.63 V, both supply ends, every corner (extracted) | at most 1000 nA | 113.9 nA at ff, 1.98 V | met |
+| pad_leakage_block, receive, pad at 3.63 V, both supply ends, every corner (extracted) | at most 1000 nA | 113.8 nA at ff, 1.98 V | met |
 | area (bvp_output_stage.area_um2) | goal: at most 4,000 um² | 3,990 um² | met |
 | planted fault upper_pmos_in_vdd_well | caught by LVS | caught | met |
 
