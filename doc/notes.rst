@@ -501,21 +501,23 @@ couplings had pushed to the limit. Before the attempts these read 2.0493
 and 2.0478 V.
 
 - First attempt: the metal-4 trunks may drop into a channel wherever no
-  stub that reaches their slot lies within 0.75 um, instead of only to the
-  right of every stub column, and the slots are packed in several orders
-  and by a bounded search, still with the quiet nets two slots and 2 um
-  of trunk from the loud ones. Abutting devices that share a net share its
-  stub, and the wells' n+ rings end 0.6 um past the last stub. The stage
-  came to 3,942.5 um², clean in DRC and LVS, but release_gate_stress rose
-  to 2.0732 V (recovery 2.0466 V). A trunk now ran over the return well,
-  whose edges kick it at an OE fall. Not taken.
-- Second attempt: a variant of the first whose script was not kept.
-  release_gate_stress was 2.0546 V (recovery 2.0466 V). Not taken.
-- Third attempt: the first, with each trunk of a net whose pull-down band
-  pins all sit in the return well started at the well, so that no trunk
-  runs over it, and the return well carried down under the whole channel
-  to the empty ends of the rows below, which adds well capacitance to the
-  substrate against the trk_return edge. 3,989.8 um², clean in DRC and
+  stub that reaches their slot lies within 0.75 um, and the slots are
+  packed in several orders and by a bounded search, still with the quiet
+  nets two slots and 2 um of trunk from the loud ones. Abutting devices
+  that share a net share its stub, and the wells' n+ rings end 0.6 um past
+  the last stub. 3,942.5 um², clean in DRC and LVS, recovery 2.0466 V, but
+  release_gate_stress 2.0732 V. At the OE fall the trk_return edge lifted
+  return_well to 2.076 V while trk was still low, across xwell_vdd. The
+  return well had shrunk with the stage from 24.0 fF to 11.3 fF of
+  capacitance to the substrate. Not taken.
+- Second step: the first attempt with the return well carried down under
+  the whole pull-down channel to the empty ends of the rows below, for
+  23.1 fF to the substrate. release_gate_stress 2.0546 V, still over.
+- Third step, taken: the second, with each net whose pull-down band pins
+  all sit in the return well starting its trunk there, so that
+  trk_return's trunk lands right of the well's devices and its coupling to
+  the well falls from 1.52 fF to 0.93 fF. 3,989.8 um², clean in DRC and
   LVS, release_gate_stress 2.0493 V and recovery_gate_stress 2.0469 V at
-  ff_1v98_85c. Taken. The whole sign-off run of every row at every corner
-  on this layout is the CI run named in the datasheet.
+  ff_1v98_85c (the coupling figures are from the area work's hand runs on
+  copies of the release deck). The whole sign-off run of every row at
+  every corner on this layout is the CI run named in the datasheet.
